@@ -24,8 +24,15 @@ namespace eval minrail {
     variable metal_side 0.03
     variable metal_end 0.06
 
+    # PINS (um)
+    # A pair's complement pin sits one li1 track to the right of its true pin
+    variable track 0.46
+    variable pin_width 0.17
+    variable pin_height 0.33
+
     variable width 0
     variable cell ""
+    variable kind plain
     variable port_index 0
 }
 
@@ -46,15 +53,22 @@ proc minrail::hint {name x0 y0 x1 y1} {
 }
 
 # CELL FRAME
-proc minrail::begin {name sites} {
+# A pfal cell may be flipped about the x axis only, so that no placed cell
+# reverses a rail pair, and its LEF pins are the labelled boxes alone.
+proc minrail::begin {name sites {cell_kind plain}} {
     variable site_width
     variable row_height
     variable width
     variable cell
+    variable kind
     variable port_index
     variable hints
+    if {$cell_kind ni {plain pfal}} {
+        error "begin: kind $cell_kind is neither plain nor pfal"
+    }
     array unset hints
     set cell $name
+    set kind $cell_kind
     set width [expr {$sites * $site_width}]
     set port_index 0
     drc off
@@ -65,7 +79,7 @@ proc minrail::begin {name sites} {
     property FIXED_BBOX "0 0 [units $width] [units $row_height]"
     property LEFclass CORE
     property LEFsite unithd
-    property LEFsymmetry "X Y R90"
+    property LEFsymmetry [expr {$kind eq "pfal" ? "X" : "X Y R90"}]
     wells
     rails
 }
@@ -210,34 +224,47 @@ proc minrail::poly_wire {args} { wire poly 0.15 {*}$args }
 
 # PINS
 # Ports are numbered in call order, which must be the schematic's port order.
-# The label box holds no other label; Magic writes the whole connected shape as the pin.
+# A plain cell's LEF pin is the whole connected shape, a pfal cell's the label box.
 proc minrail::pin {name layer x0 y0 x1 y1 {class input} {use signal}} {
     variable port_index
     box values [units $x0] [units $y0] [units $x1] [units $y1]
     label $name FreeSans [units 0.2] 0 0 0 c $layer
-    select area label
     incr port_index
-    port make $port_index
-    port class $class
-    port use $use
-    select clear
+    port $name make $port_index
+    port $name class $class
+    port $name use $use
 }
 
+# The supply labels cover the whole met1 rail and well, which is the pin
+# that a label-box LEF gives.
 proc minrail::power_pins {} {
     variable width
     variable row_height
     variable rail_metal_half
-    set x [expr {$::minrail::site_width / 2}]
-    set y $row_height
-    pin VGND metal1 [expr {$x - 0.085}] -0.085 [expr {$x + 0.085}] 0.085 inout ground
-    pin VNB pwell [expr {3 * $x - 0.085}] 0.05 [expr {3 * $x + 0.085}] 0.22 inout ground
-    pin VPB nwell [expr {3 * $x - 0.085}] [expr {$y - 0.22}] [expr {3 * $x + 0.085}] [expr {$y - 0.05}] inout power
-    pin VPWR metal1 [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}] inout power
+    variable nwell_bottom
+    pin VGND metal1 0 [expr {-$rail_metal_half}] $width $rail_metal_half inout ground
+    pin VNB pwell 0 0 $width $nwell_bottom inout ground
+    pin VPB nwell 0 $nwell_bottom $width $row_height inout power
+    pin VPWR metal1 0 [expr {$row_height - $rail_metal_half}] $width \
+        [expr {$row_height + $rail_metal_half}] inout power
+}
+
+# The two pins of a rail pair, true at x and the complement one track to the
+# right, both centred at height y. The li1 under each box is the generator's.
+proc minrail::pair_pins {name x y class} {
+    variable track
+    variable pin_width
+    variable pin_height
+    foreach pin [list $name ${name}_N] centre [list $x [expr {$x + $track}]] {
+        pin $pin locali [expr {$centre - $pin_width / 2}] [expr {$y - $pin_height / 2}] \
+            [expr {$centre + $pin_width / 2}] [expr {$y + $pin_height / 2}] $class
+    }
 }
 
 # OUTPUT
 proc minrail::finish {folder} {
     variable cell
+    variable kind
     variable hints
     foreach name [array names hints] {
         property MASKHINTS_$name $hints($name)
@@ -249,5 +276,9 @@ proc minrail::finish {folder} {
     save $cell
     cd $here
     gds write $folder/gds/$cell.gds
-    lef write $folder/lef/$cell.lef
+    if {$kind eq "pfal"} {
+        lef write $folder/lef/$cell.lef -pinonly
+    } else {
+        lef write $folder/lef/$cell.lef
+    }
 }
