@@ -3,13 +3,14 @@ namespace eval measure {}
 # NGSPICE OUTPUT
 
 # Output of a process is interleaved with its error stream, so a message is
-# looked for anywhere in a line.
+# looked for anywhere in a line. ngspice skips a netlist line it cannot read
+# with no more than a warning that ends in "ignored", so that warning fails.
 proc measure::check_log {text exit_code marker} {
     if {$exit_code != 0} {
         error "ngspice exited with code $exit_code"
     }
     foreach line [split $text \n] {
-        if {[regexp -nocase {\merror\M|aborted|interrupted|timestep too small|singular matrix} $line]} {
+        if {[regexp -nocase {\merror\M|aborted|interrupted|timestep too small|singular matrix|\mignored\M} $line]} {
             error "ngspice reported: [string trim $line]"
         }
     }

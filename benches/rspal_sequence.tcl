@@ -160,11 +160,12 @@ proc rspal::source_lines {schedule vectors pairs vdd} {
 # written currents by the trapezoid rule instead overstated a known
 # capacitor's charge by 0.3% to 0.8%, from the backward Euler steps that
 # ngspice takes at each PWL corner. The resistor, with a time constant of
-# 1000 s, gives the meter node a DC path.
-proc rspal::meter_lines {} {
+# 1000 s, gives the meter node a DC path. The meters are given as pairs of
+# source and meter node, by default those of VPC and VPC_B.
+proc rspal::meter_lines {{meters {vvpc charge_vpc vvpcb charge_vpc_b}}} {
     variable meter_farads
     set lines {}
-    foreach source {vvpc vvpcb} node {charge_vpc charge_vpc_b} {
+    foreach {source node} $meters {
         lappend lines "f$node $node 0 $source 1" "c$node $node 0 $meter_farads" "r$node $node 0 1e18"
     }
     return $lines

@@ -89,7 +89,8 @@ expect_no_error "good log passes" {measure::check_log [read_file [case ngspice_l
 expect_error "good log with exit code 1 fails" {
     measure::check_log [read_file [case ngspice_log_good.txt]] 1 $marker
 }
-foreach file {ngspice_log_no_marker.txt ngspice_log_marker_garbled.txt ngspice_log_error.txt ngspice_log_timestep.txt} {
+foreach file {ngspice_log_no_marker.txt ngspice_log_marker_garbled.txt ngspice_log_error.txt
+        ngspice_log_timestep.txt ngspice_log_ignored.txt} {
     expect_error "$file fails" {measure::check_log [read_file [case $file]] 0 $marker}
 }
 
