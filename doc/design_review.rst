@@ -86,7 +86,7 @@ Findings
      - In the five-device AND2, A gates two devices and A_N one. One rail of the driving gate then carries about 0.65 fF more, about 7% of its evaluation charge, which no single-gate balance row sees.
      - medium
      - The tree checker counts the devices each rail of a pair gates, and A_N gets a matched dummy gate. Our own test holds the Liberty pin capacitances of the two rails of each pair within 5% of each other.
-     - Not built yet. Pending rows ``project:tree_checker``, ``project:pin_capacitance_test`` and ``project:and2``.
+     - tests/pin_loads_test.tcl measures each input rail's pin capacitance on the extracted netlist at tt and ss, as charge over swing, until the Liberty files exist. It fails the committed XOR2 (pending row ``project:pin_capacitance_test``). The tree checker and the AND2 are not built yet (pending rows ``project:tree_checker`` and ``project:and2``).
 
 Cases of the second review
 --------------------------

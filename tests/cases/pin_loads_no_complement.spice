@@ -1,0 +1,5 @@
+.subckt minrail_pfal_case_1 A VPC VPC_B VGND VNB VPB VPWR Y Y_N
+ca A VGND 1.000f
+ry Y VGND 1k
+ryn Y_N VGND 1k
+.ends
