@@ -1,4 +1,4 @@
-CELLS := minrail_pfal_buf_1 minrail_pfal_xor2_1 minrail_vpcdrv_2
+CELLS := minrail_pfal_and2_1 minrail_pfal_buf_1 minrail_pfal_xor2_1 minrail_vpcdrv_2
 CONFIG := signoff/minrail.toml
 
 .PHONY: all netlists layouts extracted lef test clean
