@@ -5,6 +5,7 @@ file delete -force $run
 file mkdir $run
 
 set buf cells/minrail_pfal_buf_1/minrail_pfal_buf_1.v
+set and2 cells/minrail_pfal_and2_1/minrail_pfal_and2_1.v
 set xor2 cells/minrail_pfal_xor2_1/minrail_pfal_xor2_1.v
 set driver cells/minrail_vpcdrv_2/minrail_vpcdrv_2.v
 
@@ -14,6 +15,8 @@ set driver cells/minrail_vpcdrv_2/minrail_vpcdrv_2.v
 set simulations [list \
     [list pfal_buf_1 $buf tests/cases/verilog_pfal_buf_1_tb.v {} pass] \
     [list pfal_buf_1_power_pins $buf tests/cases/verilog_pfal_buf_1_tb.v USE_POWER_PINS pass] \
+    [list pfal_and2_1 $and2 tests/cases/verilog_pfal_and2_1_tb.v {} pass] \
+    [list pfal_and2_1_power_pins $and2 tests/cases/verilog_pfal_and2_1_tb.v USE_POWER_PINS pass] \
     [list pfal_xor2_1 $xor2 tests/cases/verilog_pfal_xor2_1_tb.v {} pass] \
     [list pfal_xor2_1_power_pins $xor2 tests/cases/verilog_pfal_xor2_1_tb.v USE_POWER_PINS pass] \
     [list vpcdrv_2 $driver tests/cases/verilog_vpcdrv_2_tb.v {} pass] \
@@ -31,6 +34,8 @@ set simulations [list \
 set reads [list \
     [list yosys_pfal_buf_1 $buf {} pass] \
     [list yosys_pfal_buf_1_power_pins $buf USE_POWER_PINS pass] \
+    [list yosys_pfal_and2_1 $and2 {} pass] \
+    [list yosys_pfal_and2_1_power_pins $and2 USE_POWER_PINS pass] \
     [list yosys_pfal_xor2_1 $xor2 {} pass] \
     [list yosys_pfal_xor2_1_power_pins $xor2 USE_POWER_PINS pass] \
     [list yosys_vpcdrv_2 $driver {} pass] \
