@@ -7,6 +7,7 @@ set scripts {
     tests/schematic_reset.tcl
     tests/extracted_balance.tcl
     tests/poly_contacts_test.tcl
+    tests/tree_check_test.tcl
 }
 
 # RUN

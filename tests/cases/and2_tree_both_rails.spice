@@ -1,4 +1,4 @@
-* AND2, pair tree with the A_N-gated device from Y to VGND (17 devices)
+* AND2, pair tree whose A_N-gated device on Y goes to m3 instead of VGND
 .subckt minrail_pfal_and2_1 A A_N B B_N VPC VPC_B VGND VNB VPB VPWR Y Y_N
 XMP_Y Y Y_N VPC VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
 XMP_YN Y_N Y VPC VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
@@ -16,5 +16,5 @@ XMT_M3YN m3 A_N Y_N VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMR_M1 m1 VPC_B VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMR_M2 m2 VPC_B VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMR_M3 m3 VPC_B VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMT_YAN Y A_N VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMT_YAN Y A_N m3 VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
 .ends
