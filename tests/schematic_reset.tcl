@@ -203,19 +203,23 @@ proc analyse {folder cell corner schedule vectors} {
     }
     set function [dict get $cells $cell function]
     set charges {}
+    set vpc_charges {}
     set faults {}
     foreach evaluation $schedule vector $vectors {
         lappend charges [measure::evaluation_charge $table $evaluation $rspal::meter_farads]
+        lappend vpc_charges [dict get [measure::pin_charges $table $evaluation \
+            $rspal::meter_farads] vpc]
         lappend faults {*}[measure::rail_faults $table $evaluation \
             [apply $function {*}$vector] [nodes $cell] [dict get $corner vdd] \
             $high_fraction $low_fraction]
     }
     return [dict merge [measure::spread $charges] [dict create faults $faults \
-        count [llength $charges]]]
+        count [llength $charges] vpc_only [measure::spread $vpc_charges]]]
 }
 
 # MAIN
 
+# Returns the passed and failed counts and the runs with their figures
 proc check_all {netlists corners limits} {
     global cells run_root
     set runs {}
@@ -246,6 +250,7 @@ proc check_all {netlists corners limits} {
 
     set passed 0
     set failed 0
+    set measured {}
     puts [format "%-20s %-13s %-9s %5s %11s %11s %9s %11s  %s" \
         cell corner copy count largest_fC smallest_fC spread_% rail_faults result]
     foreach run $runs {
@@ -259,9 +264,11 @@ proc check_all {netlists corners limits} {
             puts [format "%-20s %-13s %-9s %5s %11s %11s %9s %11s  %s" \
                 $cell [dict get $corner name] $copy - - - - - "FAIL (cannot run)"]
             puts "    [dict get $run error]"
+            lappend measured $run
             incr failed
             continue
         }
+        lappend measured [dict merge $run [dict create figures $figures]]
         set rail_count [llength [dict get $figures faults]]
         if {$copy ne "fault"} {
             set ok [measure::within_limits $figures $spread_limit $fault_limit]
@@ -285,7 +292,7 @@ proc check_all {netlists corners limits} {
             incr failed
         }
     }
-    return [list $passed $failed]
+    return [list $passed $failed $measured]
 }
 
 # Runs a test body that returns its passed and failed counts, and prints the summary line

@@ -248,6 +248,19 @@ proc tree::evaluate {circuit pairs codeword} {
 
 # CHECK
 
+proc tree::inner_nodes {circuit} {
+    set nodes {}
+    foreach device [dict get $circuit devices] {
+        foreach terminal {drain gate source} {
+            set node [dict get $device $terminal]
+            if {$node ni [dict get $circuit ports] && $node ni $nodes} {
+                lappend nodes $node
+            }
+        }
+    }
+    return [lsort -dictionary $nodes]
+}
+
 proc tree::codewords {count} {
     set words {}
     for {set symbol 0} {$symbol < (1 << $count)} {incr symbol} {
@@ -279,8 +292,9 @@ proc tree::expression {function names} {
 }
 
 # Checks a netlist against a function of the lower-case pair names. Returns
-# the pairs, the rows, the devices each input rail gates and the reasons for
-# failing, none on a pass.
+# the pairs, the rows, the devices each input rail gates, the reasons for
+# failing (none on a pass) with the counts behind them, the number of
+# devices and the inner nodes.
 proc tree::check {path cell function} {
     variable counts
     set circuit [read_netlist $path $cell]
@@ -292,6 +306,7 @@ proc tree::check {path cell function} {
     }
     set names [lmap pair $pairs {string tolower $pair}]
     set reasons {}
+    set failing {}
     set gated [dict create]
     foreach pair $pairs {
         foreach port [list $pair ${pair}_N] {
@@ -301,6 +316,7 @@ proc tree::check {path cell function} {
         }
         if {[dict get $gated $pair] != [dict get $gated ${pair}_N]} {
             lappend reasons "$pair gates [dict get $gated $pair] devices and ${pair}_N [dict get $gated ${pair}_N]"
+            lappend failing "$pair [dict get $gated $pair]|${pair}_N [dict get $gated ${pair}_N]"
         }
     }
     set expression [expression $function $names]
@@ -317,8 +333,10 @@ proc tree::check {path cell function} {
         dict set row expected $expected
         if {[dict exists $row error]} {
             lappend reasons "[label $pairs $codeword]: [dict get $row error]"
+            lappend failing rail
         } elseif {[dict get $row rail] ne $expected} {
             lappend reasons "[label $pairs $codeword]: evaluates [dict get $row rail], expected $expected"
+            lappend failing rail
         }
         lappend rows $row
     }
@@ -332,9 +350,12 @@ proc tree::check {path cell function} {
         if {[dict size $values] > 1} {
             set parts [lmap {value words} $values {string cat $value " at " [join $words {, }]}]
             lappend reasons "$description differ: [join $parts {; }]"
+            lappend failing "$count [join [dict keys $values] |]"
         }
     }
-    return [dict create pairs $pairs rows $rows gated $gated reasons $reasons]
+    return [dict create pairs $pairs rows $rows gated $gated reasons $reasons \
+        failing [lsort -unique $failing] devices [llength [dict get $circuit devices]] \
+        inner_nodes [inner_nodes $circuit]]
 }
 
 # REPORT
