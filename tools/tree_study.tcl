@@ -154,7 +154,7 @@ proc study_main {} {
 
     puts "== AND2 tree study, [revision], ideal VPC and VPC_B, every ordered pair of the four vectors"
     puts "spread in %: total is the charge into VPC and VPC_B, vpc the charge into VPC only; review is VPC only"
-    puts [format "%-11s %7s %-7s %-22s %8s %8s %8s %8s %8s %8s %6s  %s" \
+    puts [format "%-11s %7s %-7s %-36s %8s %8s %8s %8s %8s %8s %6s  %s" \
         candidate devices checker "failing counts" \
         total_tt total_ss tt_5fF vpc_tt vpc_ss vpc_5fF faults "review tt/ss/tt_5fF"]
     foreach row $rows {
@@ -166,7 +166,7 @@ proc study_main {} {
             set found [faults $figures $key]
             set fault_count [expr {$found eq "-" ? "-" : ($fault_count eq "-" ? "-" : $fault_count + $found)}]
         }
-        puts [format "%-11s %7d %-7s %-22s %8s %8s %8s %8s %8s %8s %6s  %s" \
+        puts [format "%-11s %7d %-7s %-36s %8s %8s %8s %8s %8s %8s %6s  %s" \
             $name [dict get $result devices] $verdict $counts \
             [percent $figures [list 2f $tt]] [percent $figures [list 2f $ss]] \
             [percent $figures [list 5f $tt]] \
