@@ -64,10 +64,10 @@ proc simulate_candidate {name netlist inner corners limits} {
             set key [list $load [dict get $run corner name]]
             if {[dict exists $run error]} {
                 dict set figures $key error [dict get $run error]
-            } elseif {[catch {net_vpc_spread $run} net]} {
-                dict set figures $key error $net
+            } elseif {[catch {rerun_figures $run} more]} {
+                dict set figures $key error $more
             } else {
-                dict set figures $key [dict merge [dict get $run figures] [dict create vpc_net $net]]
+                dict set figures $key [dict merge [dict get $run figures] $more]
             }
         }
     }
@@ -75,20 +75,31 @@ proc simulate_candidate {name netlist inner corners limits} {
     return $figures
 }
 
-# The net charge into VPC over each whole evaluation, the outflow as VPC
-# falls included. The bench does not count the outflow, because it goes to
-# VGND through the driver; the figure is printed only beside the review's.
-proc net_vpc_spread {run} {
+# Figures read again from a run's waveforms. The net charge into VPC over
+# each whole evaluation includes the outflow as VPC falls, which the bench
+# does not count because it goes to VGND through the driver; it is printed
+# only beside the review's figures. The bench's charge is also given per
+# codeword, smallest and largest over the codeword's evaluations.
+proc rerun_figures {run} {
     global study_cell
     dict with run {}
     set table [measure::read_table [file join $folder waves.txt] [columns $study_cell]]
     set times [dict get $table time]
     set meter [dict get $table v(charge_vpc)]
-    set charges [lmap evaluation $schedule {
-        expr {$rspal::meter_farads * [measure::change $times $meter \
-            [dict get $evaluation start] [dict get $evaluation end]]}
-    }]
-    return [measure::spread $charges]
+    set net {}
+    set by_codeword [dict create]
+    foreach evaluation $schedule vector $vectors {
+        lappend net [expr {$rspal::meter_farads * [measure::change $times $meter \
+            [dict get $evaluation start] [dict get $evaluation end]]}]
+        dict lappend by_codeword [join $vector ""] \
+            [measure::evaluation_charge $table $evaluation $rspal::meter_farads]
+    }
+    set ranges [dict create]
+    foreach codeword [lsort [dict keys $by_codeword]] {
+        set spread [measure::spread [dict get $by_codeword $codeword]]
+        dict set ranges $codeword [list [dict get $spread smallest] [dict get $spread largest]]
+    }
+    return [dict create vpc_net [measure::spread $net] by_codeword $ranges]
 }
 
 # REPORT
@@ -193,6 +204,21 @@ proc study_main {} {
         puts [format "%-11s %8s %8s %8s  %s" $name \
             [percent $figures [list 2f $tt] vpc_net] [percent $figures [list 2f $ss] vpc_net] \
             [percent $figures [list 5f $tt] vpc_net] [join [dict get $candidates $name review] /]]
+    }
+    puts ""
+    puts "charge into VPC and VPC_B by codeword a b, smallest to largest over its evaluations, in fC"
+    foreach corner [list $tt $ss] {
+        foreach row $rows {
+            dict with row {}
+            set key [list 2f $corner]
+            if {![dict exists $figures $key by_codeword]} {
+                continue
+            }
+            set parts [lmap {codeword range} [dict get $figures $key by_codeword] {
+                format "%s %.3f-%.3f" $codeword {*}[lmap value $range {expr {$value * 1e15}}]
+            }]
+            puts [format "%-11s %-13s %s" $name $corner [join $parts "   "]]
+        }
     }
     foreach line $broken {
         puts "broken: $line"
