@@ -43,7 +43,7 @@ The library needs these tools on the path, with the SKY130A kit in `$PDK_ROOT`.
 | --- | --- |
 | cells/CELL/ | Schematic, symbol, Magic layout generator and Verilog model of one cell |
 | tech/ | Row template and painters, netlist and layout scripts |
-| tools/ | Own layout checks |
+| tools/ | Own layout checks, the tree checker and the AND2 tree study |
 | benches/ | Bench pieces in Tcl |
 | tests/ | Own tests, with tests/cases for inputs we wrote and tests/faults for deliberate test bugs |
 | lef/ | Committed LEF views |
