@@ -28,6 +28,13 @@ set cells {
         function {{a b} {expr {$a ^ $b}}}
         figure balance_xor2
     }
+    minrail_pfal_and2_1 {
+        ports {A A_N B B_N VPC VPC_B VGND VNB VPB VPWR Y Y_N}
+        pairs {a b}
+        inner {m1 m2 m3}
+        function {{a b} {expr {$a & $b}}}
+        figure balance_and2
+    }
 }
 set connections {
     A a A_N a_n B b B_N b_n VPC vpc VPC_B vpc_b
