@@ -9,6 +9,7 @@ set scripts {
     tests/poly_contacts_test.tcl
     tests/pin_loads_test.tcl
     tests/pair_pins_test.tcl
+    tests/tree_check_test.tcl
 }
 
 # RUN
