@@ -49,9 +49,77 @@ Cells
 PFAL BUF
 ~~~~~~~~
 
-The six nMOS form one strip, Y | reset | VGND | latch | Y | A | VPC | A_N | Y_N | latch | VGND | reset | Y_N, which is mirror-symmetric about the VPC contact. Each latch gate runs on through its pMOS, so one pad in the npc band serves both devices. The two reset gates are joined by a li1 ring over the pMOS. We chose li1 over a met1 strap because a met1 strap would run beside one rail's strap only, and a rail's coupling to VPC_B costs charge when VPC_B clears the residue.
+The six nMOS form one strip, Y | reset | VGND | latch | Y | A | VPC | A_N | Y_N | latch | VGND | reset | Y_N, which is mirror-symmetric about the VPC contact. The centre line is the site edge at x = 2.30 um, one site right of the cell's middle, so that a pin 0.23 um either side of it sits on an li1 track. The pMOS row is split on the centre line. Each latch pMOS has its drain on the inner side, in the column where the rail's li1 rises from its nMOS contact, and its VPC source on the outer side. Each latch gate runs on through its pMOS, and the latch and reset pads step outward from their gates so that the rail can rise beside the latch.
 
-The cross-couple straps are met1, Y above the npc band and Y_N below it. The two straps cannot be mirror images, because each rail crosses the centre line on the same layer. Y's strap height is therefore set so that both rails draw the same charge in the extracted netlist.
+Each pair's two pins are mirror images about the centre line, with the complement on the right. The input pins lie on the tree gates' pads. Each rail turns in from its column to its pin, in the gap between the two pMOS drains.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Centre x (um)
+     - Centre y (um)
+     - Drawn on
+   * - A
+     - 2.07
+     - 1.16
+     - pad of the A gate
+   * - A_N
+     - 2.53
+     - 1.16
+     - pad of the A_N gate
+   * - VPC
+     - 1.04
+     - 1.695
+     - left pMOS source contact
+   * - VPC_B
+     - 3.90
+     - 2.13
+     - right riser of the reset ring
+   * - Y
+     - 2.07
+     - 1.93
+     - li1 from Y's column
+   * - Y_N
+     - 2.53
+     - 1.93
+     - li1 from Y_N's column
+
+The wiring between the pins runs as follows.
+
+- VPC leaves the nMOS source on met1 below the input pins, rises at the right pMOS source, and crosses back on met1 above the output pins to the left pMOS source.
+- The cross-couple straps are met1. Y_N crosses below the input pins and Y between the input and output pins. Each lands on the far latch pad from a leg that spans both strap heights, so that the two legs are mirror images.
+- The two reset gates are joined by an li1 ring over the pMOS. We chose li1 over a met1 strap because a met1 strap would run beside one rail's strap only, and a rail's coupling to VPC_B costs charge when VPC_B clears the residue.
+
+The straps and vias leave room for a router's mcon and its met1 pad on every pin. A one-off KLayout probe of the built GDS found such positions on all six signal pins. No test covers this yet.
+
+The two straps cannot be mirror images, because each rail crosses the centre line on the same layer. Y_N's strap runs over the p-well and Y's over the n-well, and only Y's leg runs beside a VPC leg. Two dead ends even this out. The VPC met1 below the input pins runs on below Y_N's strap to its end, and Y's rail li1 runs on 0.29 um past its outer contact. Both lengths were set from the extracted balance, which moves by about 0.01% for each 0.01 um of the li1 end.
+
+We ran tests/extracted_balance.tcl after ``make all``, on commit 19dd0ca for the earlier drawing with mirrored pins and on commit d7567ce for this one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - Commit
+     - tt charge (fC)
+     - tt spread
+     - ss charge (fC)
+     - ss spread
+   * - mirrored pins
+     - 19dd0ca
+     - 18.457
+     - 0.001%
+     - 16.780 to 16.784
+     - 0.024%
+   * - pairs side by side
+     - d7567ce
+     - 19.464 to 19.465
+     - 0.003%
+     - 17.549
+     - 0.002%
+
+The redrawn gate draws 1.0 fC more at tt. VPC's met1 now runs beside VGND below the pins and beside VPWR above them, and in the extracted netlists VPC's coupling to nets other than the rails grew from 0.29 fF to 1.06 fF, about 1.4 fC at 1.8 V. This charge is the same for every vector, but the VPC driver carries it.
 
 PFAL XOR2
 ~~~~~~~~~
