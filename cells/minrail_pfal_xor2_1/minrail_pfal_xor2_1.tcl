@@ -11,9 +11,9 @@ set reset_inner 0.645
 set reset_ground 0.86
 set reset_outer 1.075
 set cross_node 1.29
-set b_gate 1.565
-set outer_node 1.78
-set b_n_gate 1.995
+set b_gate 1.595
+set outer_node 1.81
+set b_n_gate 2.025
 set rail_node 2.275
 set latch 2.49
 set ground 2.705
