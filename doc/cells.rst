@@ -56,12 +56,90 @@ The cross-couple straps are met1, Y above the npc band and Y_N below it. The two
 PFAL XOR2
 ~~~~~~~~~
 
-The twelve nMOS form one strip, mirror-symmetric about the VPC contact. From the centre outward on the A side it reads VPC | A | m1 | B | Y_N | reset | VGND | reset | m1 | B_N | Y | latch | VGND, and the A_N side is its mirror with m2 for m1 and Y and Y_N exchanged. This order keeps m1 on one side and m2 on the other, so only the rails, B, B_N and VPC_B cross the centre line.
+The twelve nMOS form one strip, mirror-symmetric about the VPC contact. From the centre outward on the A side it reads VPC | A | m1 | reset | VGND | reset | Y_N | B | m1 | B_N | Y | latch | VGND, and the A_N side is its mirror with m2 for m1 and Y and Y_N exchanged. B and B_N gate neighbouring devices, so their pads stand 0.48 um apart and their pins can sit side by side on the A_N side. Only the rails, B, B_N and VPC_B cross the centre line.
 
-- The four reset gates form one poly comb. B's poly loop lies inside the comb and B_N's outside it, so that B and B_N see the same neighbours. Each reset pair is joined below the npc band, which leaves room for the B_N pad beside it.
-- Each rail leaves its contact on li1, a little off the contact column, so that the pad of the next gate fits beside it. VPC rises on met1 over that riser and runs to the pMOS sources at the top.
-- The rail tracks are twisted: each rail runs on the low track on one side and on the high track on the other, and the two cross once on the centre line, Y_N on met1 over Y on li1. Y_N's met1 couples more to VPC than Y's li1 does, so Y_N carries a dead-end li1 hop as load to even it out.
-- The comb's height and the hop's length were set from the extracted balance. The generator says so where they are set, because 0.01 um of comb height moves the spread by about 0.1%.
+- Each reset pair is joined below the npc band and rises through its pad into a poly comb. The B loop runs over the comb and the B_N loop over the B loop.
+- Each rail runs on the low track on one side and on the high track on the other. At the centre Y drops from the high track to the low one on li1 and Y_N crosses it on met1. The output pins stand at that crossing.
+- VPC leaves the tree contact on met1, runs out low on each side, rises between the reset pad and the rail via, and reaches the pMOS sources along the top.
+- B's gate stands 0.09 um further from Y_N's contact than the least pitch. This leaves room to cut the strip at the Y reset device, which the removed-reset test bug does.
+
+The LEF allows flips about the x axis only, and its pins are the labelled boxes below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Centre x (um)
+     - Centre y (um)
+     - On the li1 track
+   * - A, A_N
+     - 2.76, 3.22
+     - 1.16
+     - no, half a track off
+   * - B, B_N
+     - 4.53, 4.99
+     - 1.16
+     - no, 0.16 um off
+   * - Y, Y_N
+     - 2.53, 2.99
+     - 2.00
+     - yes
+   * - VPC
+     - 2.99
+     - 0.445
+     - yes
+   * - VPC_B
+     - 2.13
+     - 1.16
+     - no
+
+The A pads are 0.48 um apart, the least that poly spacing allows, so the A pins straddle the centre line. Pins on the li1 track would need pads 0.68 um apart, and the outer pad would then meet the corner of the reset bridge. The B pins stand on their pads, whose places are fixed by the rail riser between the reset pad and the B pad. No met1 via fits on the VPC pin within met1 spacing, between the VGND rail below it and the cell's own VPC met1 above it.
+
+In every mirror-symmetric strip that sets B and B_N side by side, one of the two gates faces a reset gate and the other a latch gate. We listed every such order of the twelve devices to check this. Here B's gate faces a reset gate across Y_N's contact, so B couples to VPC_B by 0.16 fF in the extracted netlist and B_N does not. The inputs rise while VPC_B is high, so every cycle with b = 1 returns that charge to VPC_B, about 0.3 fC at tt. We offset it on the side where B has no pin.
+
+- A met1 strip of B runs beside the VPC column and under the top VPC track. Its coupling to VPC is charged when B falls to the spacer while VPC is high. Its length is set from the extracted balance.
+- The strip shields m1 from VPC, so m2's half of the low VPC track runs higher, away from m2's strap. Its height is set from the extracted balance.
+- The B loop runs as far above the reset comb as the B_N loop allows.
+- Y_N's met1 couples to VPC, which costs charge when Y evaluates. Its crossing starts as close to the VPC column as met1 spacing allows.
+
+The figures below are from ``make all`` and ``tclsh tests/extracted_balance.tcl`` (ideal VPC and VPC_B, 2 fF on each rail), on commit 19dd0ca for the drawing with mirrored pins and on commit 1a3b8b8 for this one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - tt charge (fC)
+     - tt spread
+     - ss charge (fC)
+     - ss spread
+   * - Mirrored pins (19dd0ca)
+     - 24.360 to 24.383
+     - 0.096%
+     - 21.928 to 21.952
+     - 0.111%
+   * - Pairs side by side (1a3b8b8)
+     - 24.446 to 24.509
+     - 0.258%
+     - 22.024 to 22.059
+     - 0.159%
+
+The largest remaining term makes the evaluations through m1 about 0.04 fC heavier than those through m2, because the strip of B stands on m1's side.
+
+The input pins load their driver as below. These are one-off ngspice runs of the extracted netlist of commit 1a3b8b8 at tt, charge over swing with VPC low, VPC_B high, the other inputs low and 2 fF on each rail. A and A_N differ by the raised half of the VPC track. B is 3.0% above B_N. B carries its coupling to VPC_B and its strip's coupling to VPC, and the longer B_N loop makes up most of that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Capacitance (fF)
+   * - A
+     - 0.809
+   * - A_N
+     - 0.814
+   * - B
+     - 2.864
+   * - B_N
+     - 2.779
 
 VPC driver
 ~~~~~~~~~~
