@@ -10,6 +10,7 @@ set scripts {
     tests/pin_loads_test.tcl
     tests/pair_pins_test.tcl
     tests/tree_check_test.tcl
+    tests/pin_access_test.tcl
 }
 
 # RUN

@@ -1,140 +1,15 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests tally.tcl]
 source [file join $root tests library.tcl]
+source [file join $root tests lef.tcl]
 
 namespace eval pair_pins {
-    # Every coordinate is compared in nanometres, on the 5 nm grid
-    variable grid_nm 5
+    # Coordinates are in nanometres, as lef::read gives them
     variable offset_nm 460
     variable pin_layer li1
     variable symmetry X
     # Signal pins that are not rails of a pair
     variable single_pins {VPC VPC_B}
-}
-
-# LEF READER
-
-proc pair_pins::nanometres {text} {
-    variable grid_nm
-    if {![regexp {^-?[0-9]+(\.[0-9]{1,3})?$} $text]} {
-        error "'$text' is not a coordinate in micrometres with at most three decimals"
-    }
-    set value [expr {int(round($text * 1000.0))}]
-    if {$value % $grid_nm != 0} {
-        error "$text um is off the [expr {$grid_nm / 1000.0}] um grid"
-    }
-    return $value
-}
-
-# Returns a dict of macros. Each holds its symmetry, as a list, and its pins,
-# each with direction, use and a list of shapes {layer kind coordinates}. OBS
-# is skipped. Every line inside a PIN must be understood.
-proc pair_pins::read_lef {path} {
-    if {[catch {open $path r} channel]} {
-        error "cannot read $path: $channel"
-    }
-    set lines [split [read $channel] \n]
-    close $channel
-    set macros [dict create]
-    set state top
-    set line_number 0
-    set number {-?[0-9.]+}
-    foreach line $lines {
-        incr line_number
-        set line [string trim $line]
-        set where "$path:$line_number"
-        if {$line eq {} || [string index $line 0] eq "#"} {
-            continue
-        }
-        switch $state {
-            top {
-                if {[regexp {^MACRO\s+(\S+)$} $line -> macro]} {
-                    dict set macros $macro [dict create symmetry {} pins [dict create]]
-                    set state macro
-                }
-            }
-            macro {
-                if {[regexp {^PIN\s+(\S+)$} $line -> pin]} {
-                    if {[dict exists $macros $macro pins $pin]} {
-                        error "$where: pin $pin given twice"
-                    }
-                    dict set macros $macro pins $pin \
-                        [dict create direction {} use SIGNAL shapes {}]
-                    set state pin
-                } elseif {$line eq "OBS"} {
-                    set state obs
-                } elseif {[regexp {^SYMMETRY\s+(.*?)\s*;$} $line -> axes]} {
-                    dict set macros $macro symmetry [regexp -all -inline {\S+} $axes]
-                } elseif {[regexp {^END\s+(\S+)$} $line -> name]} {
-                    if {$name ne $macro} {
-                        error "$where: END $name inside MACRO $macro"
-                    }
-                    set state top
-                } elseif {[regexp {^(PORT|END|LAYER|RECT|POLYGON)\M} $line]} {
-                    error "$where: cannot parse '$line' in MACRO $macro outside a PIN or OBS"
-                }
-            }
-            pin {
-                if {[regexp {^DIRECTION\s+(INPUT|OUTPUT|INOUT|OUTPUT TRISTATE|FEEDTHRU)\s*;$} $line -> direction]} {
-                    dict set macros $macro pins $pin direction $direction
-                } elseif {[regexp {^USE\s+(SIGNAL|POWER|GROUND|CLOCK|ANALOG)\s*;$} $line -> use]} {
-                    dict set macros $macro pins $pin use $use
-                } elseif {[regexp "^(ANTENNAGATEAREA|ANTENNADIFFAREA)\\s+${number}(\\s+LAYER\\s+\\S+)?\\s*;\$" $line]
-                        || [regexp {^SHAPE\s+(ABUTMENT|RING|FEEDTHRU)\s*;$} $line]} {
-                } elseif {$line eq "PORT"} {
-                    set layer {}
-                    set state port
-                } elseif {[regexp {^END\s+(\S+)$} $line -> name] && $name eq $pin} {
-                    set state macro
-                } else {
-                    error "$where: cannot parse '$line' in PIN $pin"
-                }
-            }
-            port {
-                if {[regexp {^LAYER\s+(\S+)\s*;$} $line -> layer]} {
-                } elseif {[regexp "^RECT\\s+($number)\\s+($number)\\s+($number)\\s+($number)\\s*;\$" \
-                        $line -> x0 y0 x1 y1]} {
-                    if {$layer eq {}} {
-                        error "$where: RECT before any LAYER in PIN $pin"
-                    }
-                    set box {}
-                    foreach value [list $x0 $y0 $x1 $y1] {
-                        if {[catch {nanometres $value} nm]} {
-                            error "$where: $nm"
-                        }
-                        lappend box $nm
-                    }
-                    lassign $box x0 y0 x1 y1
-                    if {$x1 <= $x0 || $y1 <= $y0} {
-                        error "$where: RECT in PIN $pin is empty or reversed"
-                    }
-                    dict with macros $macro pins $pin {
-                        lappend shapes [list $layer rect $box]
-                    }
-                } elseif {[regexp {^POLYGON\M.*;$} $line]} {
-                    if {$layer eq {}} {
-                        error "$where: POLYGON before any LAYER in PIN $pin"
-                    }
-                    dict with macros $macro pins $pin {
-                        lappend shapes [list $layer polygon {}]
-                    }
-                } elseif {$line eq "END"} {
-                    set state pin
-                } else {
-                    error "$where: cannot parse '$line' in PIN $pin"
-                }
-            }
-            obs {
-                if {$line eq "END"} {
-                    set state macro
-                }
-            }
-        }
-    }
-    if {$state ne "top"} {
-        error "$path: ends inside a $state"
-    }
-    return $macros
 }
 
 # PAIR RULES
@@ -165,10 +40,6 @@ proc pair_pins::box {pins name} {
         return [list {} "pin $name is on $layer, not $pin_layer"]
     }
     return [list $box {}]
-}
-
-proc pair_pins::um {nanometres} {
-    return [format %.3f [expr {$nanometres / 1000.0}]]
 }
 
 # Returns the faults of one macro, none when every pair keeps the rules
@@ -216,19 +87,19 @@ proc pair_pins::macro_faults {macro description} {
         lassign $true_box tx0 ty0 tx1 ty1
         lassign $complement_box cx0 cy0 cx1 cy1
         if {$ty0 != $cy0 || $ty1 != $cy1} {
-            lappend faults "pair $true/$complement: heights [um $ty0] to [um $ty1] and\
-                [um $cy0] to [um $cy1] differ"
+            lappend faults "pair $true/$complement: heights [lef::um $ty0] to [lef::um $ty1] and\
+                [lef::um $cy0] to [lef::um $cy1] differ"
         }
         if {$tx1 - $tx0 != $cx1 - $cx0} {
-            lappend faults "pair $true/$complement: widths [um [expr {$tx1 - $tx0}]] and\
-                [um [expr {$cx1 - $cx0}]] differ"
+            lappend faults "pair $true/$complement: widths [lef::um [expr {$tx1 - $tx0}]] and\
+                [lef::um [expr {$cx1 - $cx0}]] differ"
         }
         set offset [expr {$cx0 - $tx0}]
         if {$offset < 0} {
             lappend faults "pair $true/$complement: order swapped, $complement is\
-                [um [expr {-$offset}]] um left of $true"
+                [lef::um [expr {-$offset}]] um left of $true"
         } elseif {$offset != $offset_nm} {
-            lappend faults "pair $true/$complement: offset [um $offset] um, not [um $offset_nm] um"
+            lappend faults "pair $true/$complement: offset [lef::um $offset] um, not [lef::um $offset_nm] um"
         }
     }
     foreach kind {INPUT OUTPUT} {
@@ -242,7 +113,7 @@ proc pair_pins::macro_faults {macro description} {
 # Faults of the macro named cell in one LEF file. A file that cannot be read
 # or parsed, or that lacks the macro, raises an error.
 proc pair_pins::lef_faults {path cell} {
-    set macros [read_lef $path]
+    set macros [lef::read $path]
     if {![dict exists $macros $cell]} {
         error "$path holds no MACRO $cell"
     }
