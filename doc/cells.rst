@@ -1,7 +1,7 @@
 Cells of release 1
 ==================
 
-This note describes the circuits and layouts of the three cells drawn so far. The architecture note sets the design; here we record how each cell was drawn and where it departs from the plan.
+This note describes the circuits and layouts of the four cells drawn so far. The architecture note sets the design; here we record how each cell was drawn and where it departs from the plan.
 
 Row and template
 ----------------
@@ -13,7 +13,10 @@ Two process rules shape every layout.
 - A poly contact must stay 0.11 um outside psdm (licon.9). The psdm band starts at 1.355 um, so every poly contact sits in the npc band or below it. Neither DRC deck checks this rule, so each generator keeps it by construction.
 - Two gates at the 0.46 um pitch cannot both have a poly pad at the same height, and a pad blocks li1 on both neighbouring contact columns. The generators therefore either widen a gate-to-contact pitch where a contact column carries a full li1 strap, or lead the strap off its contact column on li1 before it rises.
 
-Ports are labelled in the schematic's port order, on li1. Where a net crosses the cell on met1 (the rail straps, VPC in the XOR2, VPC_B in the driver), that met1 belongs to the pin, as the kit does for the RESET_B strap of its flip-flops.
+Ports are labelled in the schematic's port order, on li1. The supply labels cover the met1 rails and the wells.
+
+- In the PFAL cells the two pins of each rail pair sit side by side at one height, the complement one li1 track (0.46 um) to the right of the true rail, and the LEF allows flips about the x axis only (SYMMETRY X). Each LEF pin is the labelled li1 box alone (0.17 x 0.33 um), written by ``lef write -pinonly``, and the rest of its net is an obstruction. Both routes of a pair then start at the same place in the cell. tests/pair_pins_test.tcl checks the committed LEF files against this rule.
+- In the VPC driver a LEF pin is the whole connected shape of its net, as Magic writes it by default.
 
 Cells
 -----

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This note lists the findings R1 to R14 of the design review of the architecture and, for each one, the test or run that covers it. The review had three readings of the plan and a follow-up reading of the VPC_B change (the design review of the architecture, section "Follow-up review of the VPC_B change"). We restate each failing case in our own words. The severity is the review's.
+This note lists the findings R1 to R22 of the design review of the architecture and, for each one, the test or run that covers it. The review had three readings of the plan, a follow-up reading of the VPC_B change, a reading of the AND2 tree and the rail pairs, and a probe of the drawn VPC driver (the design review of the architecture, sections "Follow-up review of the VPC_B change", "Review of the AND2 tree and the rail pairs" and "Probe of the drawn VPC driver"). We restate each failing case in our own words. The severity is the review's.
 
 A finding is covered by one of our own tests, named by its path, or by a check of ``signoff``, named as a ``signoff`` check. Where the test or run is not built yet, the row gives the key of the row in signoff/pending that holds it.
 
@@ -86,7 +86,47 @@ Findings
      - In the five-device AND2, A gates two devices and A_N one. One rail of the driving gate then carries about 0.65 fF more, about 7% of its evaluation charge, which no single-gate balance row sees.
      - medium
      - The tree checker counts the devices each rail of a pair gates, and A_N gets a matched dummy gate. Our own test holds the Liberty pin capacitances of the two rails of each pair within 5% of each other.
-     - tests/pin_loads_test.tcl measures each input rail's pin capacitance on the extracted netlist at tt and ss, as charge over swing, until the Liberty files exist. It fails the committed XOR2 (pending row ``project:pin_capacitance_test``). The tree checker and the AND2 are not built yet (pending rows ``project:tree_checker`` and ``project:and2``).
+     - tools/tree_check.tcl fails a tree whose two rails of a pair gate different numbers of devices, and tests/tree_check_test.tcl fails the five-device AND2 for A gating two devices against one for A_N. tests/pin_loads_test.tcl holds the pin capacitances of the two rails of every input pair of every PFAL cell within 5% of each other, as charge over swing on the extracted netlist at tt and ss, until the Liberty files exist.
+   * - R15
+     - Pins mirrored about the centre line sit at a different offset for each pair, so a plain route from an outer pair to an inner pair differs in length by about 2.3 um (0.21 fF), and a left-right flip by the placer crosses the pair.
+     - high
+     - The two pins of every pair sit side by side on li1 at one height, the complement one track (0.46 um) to the right of the true rail, in every PFAL cell. Their LEF allows flips about the x axis only.
+     - BUF and XOR2 are redrawn and AND2 is drawn to the rule with ``minrail::pair_pins`` (tech/template.tcl), and their LEF pins are the labelled boxes alone. tests/pair_pins_test.tcl reads every PFAL LEF and fails a pair that differs in height, size, offset or order, and a cell whose symmetry is not X. The rail-pair report of the routed block is not built yet (pending row ``project:block_flow``).
+   * - R16
+     - A report of total capacitance per rail gets coupling wrong. Coupling from Y to its own level's VPC is charged when Y_N evaluates, and two nested pairs of one level draw charge that depends on both gates' data.
+     - high
+     - The report sorts coupling by what the neighbour does during the evaluation, keeps pairs of one level apart, and is checked once against the block's transistor-level charge.
+     - Not built yet. Pending rows ``project:block_flow`` (the rail-pair report) and ``project:block_balance``.
+   * - R17
+     - In the kit's or2_1 a rise on A discharges the node between the series pMOS and a rise on B does not, so a completion OR draws 12.79 or 12.10 fC (tt) depending on which rail evaluated.
+     - medium
+     - The block bench measures the VPC drivers' supply apart from the kit cells' VPWR and states the OR term on its own line. The ORs are dont_touch.
+     - Not built yet. Pending row ``project:block_balance``.
+   * - R18
+     - The count of inner nodes left on the low rail is 1, 1, 0, 0 over the pair tree's codewords and the same for the five-device tree, so a checker that compared it would fail the balanced pair tree.
+     - medium
+     - The checker compares only the counts that set the VPC charge (charged inner nodes, terminals on charged nodes, on devices, input-gated devices on VPC, devices gated by each input rail) and prints the rest.
+     - tools/tree_check.tcl prints the inner nodes left on the low rail without judging them. tests/tree_check_test.tcl passes the BUF, XOR2 and pair-tree AND2 schematics and fails the five-device and XOR-style AND2 trees. The tree study (doc/tree_study.rst) found that this count is the one in which the pair tree differs from the mirror-node tree, and that the pair tree's remaining spread follows it.
+   * - R19
+     - ``signoff`` routed needs every row cell in the block, so a row cell added before the adder exists fails sign-off on every landing.
+     - medium
+     - Every new row cell joins the routed block in the same change.
+     - Not built yet. Pending rows ``project:block_flow`` and ``minrail:routed``.
+   * - R20
+     - The pair tree has 15 nMOS on seven nets of three or more terminals each, so every diffusion region is contacted and the strip needs at least 6.62 um before its ends, against 6.44 um for 14 sites.
+     - low
+     - The locked 14-site goal stays, the AND2 is drawn at its least width, and the goal stays on the pending list with this arithmetic.
+     - AND2_GOAL_TEXT
+   * - R21
+     - The allowance of 0.25 fF belongs to one gate and is not split. 2.0% of the BUF's 18.5 fC is 0.19 fF, two load pins at the 5% pin test can add about 0.07 fF each, and a 10 um stub gives only 6.9% against the measured charge.
+     - low
+     - The allowance is stated per gate as 0.02 times its charge over VDD and split between the cell's spread, the load pins and the routing. The stub is sized from the measured charge (about 12 um).
+     - Not built yet. Pending rows ``project:block_flow`` (the rail-pair report, with each gate's allowance) and ``project:fault:rail_stub`` (the stub's margin test).
+   * - R22
+     - At ss the extracted driver's lag grows with its level. It was 155 ps for two XOR2 and a BUF, 192 ps with 4 fF of routing and 232 ps for four XOR2 with 4 fF, against the 200 ps bound, because VPC_B rises slowly.
+     - high
+     - The driver bench loads the driver with the largest level that one driver serves plus its routing, at both corners, and the VPC_B stage is strengthened until the lag holds with margin.
+     - Not built yet. Pending rows ``project:driver_bench``, ``minrail:spec:vpcdrv2_gap`` and ``minrail:spec:vpcdrv2_lag``.
 
 Cases of the second review
 --------------------------
