@@ -2,7 +2,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests tally.tcl]
 set run [file join $root build tests poly_contacts]
 set tool [file join $root tools poly_contacts.py]
-set cells {minrail_pfal_buf_1 minrail_pfal_xor2_1 minrail_vpcdrv_2}
+set cells {minrail_pfal_buf_1 minrail_pfal_xor2_1 minrail_pfal_and2_1 minrail_vpcdrv_2}
 
 # CASES
 # name, expected exit status, text the output must hold
