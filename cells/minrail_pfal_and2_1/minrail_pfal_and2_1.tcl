@@ -56,7 +56,7 @@ set m3_reach 3.2
 set b_n_poly 0.4
 # A_N's right riser stands this far left of its gate, as far from Y_N's riser as
 # Y's crossing allows, and its left riser jogs over the A column, away from VPC.
-set a_n_right_shift 0.24
+set a_n_right_shift 0.15
 set a_n_jog 1.66
 set a_n_left_end 0.42
 # A VPWR shield over the A_N bar keeps A_N off VPC
@@ -69,7 +69,7 @@ set a_pad [expr {$g(1) - 0.105}]
 set a_n_pad [expr {$g(2) - 0.04}]
 set latch_pad [expr {$g(3) + 0.03}]
 set y_riser [expr {$r(3) + 0.1}]
-set b_pad [expr {$g(7) + 0.22}]
+set b_pad [expr {$g(7) + 0.21}]
 set b_n_pad [expr {$b_pad + 0.48}]
 set a_right_leg [expr {$g(15) + 0.235}]
 # The pMOS sit low, below the A bar, each clear of the reset comb and of A_N
@@ -183,7 +183,7 @@ minrail::m1 [expr {$left_pmos - 0.215}] $vpc_track [expr {$right_pmos + 0.215}] 
 # RAILS
 # The rails swap tracks once, so that each runs about half its length next to VPC:
 # Y high on the left and low on the right, Y_N the mirror. Y crosses under Y_N on li1.
-set y_down [expr {$b_pad + 0.82}]
+set y_down [expr {$b_pad + 0.92}]
 set y_n_up [expr {$y_down + 0.355}]
 set y_up [expr {$y_n_up + 0.355}]
 set y_pin $y_down
