@@ -21,7 +21,7 @@ Findings
      - The first AND2 tree (XOR-style, both m2 branches on Y_N) also charges the other inner node through B_N whenever B is 0. The charge then depends on the data, with a schematic spread of 28% against the 2.0% bound.
      - high
      - No balanced AND2 tree is known yet. The five-device tree charges one inner node on every codeword and gave 7.2%, or 4.0% with a dummy on Y. The tree study is part of the AND2 work, and a tree checker compares the charged nodes and the on and off devices touching them for every codeword. The 2.0% bound stands.
-     - Not built yet. Pending rows ``project:and2``, ``project:tree_checker`` and ``project:balance_bench`` (the AND2 row at tt and ss).
+     - tools/tree_check.tcl fails the XOR-style tree for its second charged inner node, and tests/tree_check_test.tcl holds it to that. The tree study (doc/tree_study.rst) measured 15.2% at tt and 16.0% at ss for it on schematic, and chose the pair tree. tests/schematic_reset.tcl and tests/extracted_balance.tcl hold the AND2 within the 2.0% bound at tt and ss with ideal VPC and VPC_B. The balance row with the extracted driver waits for the balance bench (pending row ``project:balance_bench``).
    * - R2
      - The first characterisation plan (7 x 7 delay grids, 3 x 3 constraint grids, 12 bisection steps, one transient a point) needed about 6,500 transients for release 1, or 38 to 160 minutes on two cores against the 15 planned.
      - high
@@ -36,7 +36,7 @@ Findings
      - While ``legal`` excluded the spacer, the ``signoff`` logic check always lowered VPC with a codeword applied. The high rail then follows VPC down through its tree, so a gate without reset devices shows no residue and the removed-reset fault could not fail.
      - high
      - ``legal`` admits the spacer on each pair, so the check can walk codeword, VPC up, spacer, VPC down. The removed-reset fault has one entry on the rail row of the balance bench and a second on ``logic``.
-     - tests/schematic_reset.tcl shows the purpose of the reset devices at schematic level for BUF and XOR2 at tt and ss. Every rail and inner node must be below 10% of VDD after VPC_B rises and before the next codeword, and the copy with a reset device removed must fail. The fault entries are not built yet (pending rows ``project:fault:removed_reset_balance`` and ``project:fault:removed_reset_logic``).
+     - tests/schematic_reset.tcl shows the purpose of the reset devices at schematic level for BUF, XOR2 and AND2 at tt and ss. Every rail and inner node must be below 10% of VDD after VPC_B rises and before the next codeword, and the copy with the rail reset devices removed must fail. The ``signoff`` fault entry ``remove_xor2_y_reset`` removes the XOR2's Y reset device from schematic and layout and is caught by the logic check (see R11). The entry on the balance bench's rail row waits for that bench (pending row ``project:fault:removed_reset_balance``).
    * - R5
      - A 5 um met1 stub on the Y rail of the XOR2 adds about 0.43 fF, only a few percent of the charge. A clean layout whose Y is already lighter by an amount within the bound could hide it.
      - medium
@@ -51,12 +51,12 @@ Findings
      - While only codewords were legal, every setup or hold race that ``signoff`` arcs simulates flipped a pair to its opposite value. The pipeline never does that, and a flip is harsher than the spacer arrival we characterise.
      - medium
      - With the spacer legal the races are spacer arrivals, which the model gives as X at the rise of VPC, so ``arcs`` reports them as not simulated. Our own test re-simulates one point of every constraint table.
-     - tests/verilog_models.tcl checks that the Verilog models of BUF and XOR2 give X for a spacer at the rise of VPC. The constraint test is not built yet (pending row ``project:constraint_test``).
+     - tests/verilog_models.tcl checks that the Verilog models of BUF, XOR2 and AND2 give X for a spacer at the rise of VPC. The constraint test is not built yet (pending row ``project:constraint_test``).
    * - R8
      - With all nMOS in one row below the nwell edge, the first XOR2 needed about 14 sites (2.0 times xor2_1), BUF 9 and the first AND2 17.
      - medium
      - Removing the local reset inverter (R9) saves a column in each gate. Budgets of 9, 13 and 14 sites for BUF, XOR2 and AND2 are locked as goals.
-     - The ``signoff`` goals check on area. BUF and XOR2 meet their 9 and 13 sites. The AND2 goal waits for the cell (pending row ``project:and2``).
+     - The ``signoff`` goals check on area. BUF and XOR2 meet their 9 and 13 sites. The AND2 takes 16 sites and misses its goal for the reason of R20 (pending row ``minrail:goals:minrail_pfal_and2_1.area_um2``).
    * - R9
      - Reset devices driven by an inverter inside the gate stayed on for the inverter's delay after VPC began to rise and fought both rails. The schematic XOR2 drew 20.1 fC per evaluation against 6.1 fC with a non-overlapping VPC_B, and in AND2 the fight depended on the data (21.7% spread).
      - high
@@ -66,12 +66,12 @@ Findings
      - VPC rises with A at the spacer and the latch resolves on the lighter rail. A then moves to a codeword that disagrees, and VPC falls. The old table gave both rails 0, but the rail that no tree drives stays near 0.79 V, so the ``signoff`` logic check would fail a good cell.
      - high
      - The statetable and the Verilog model state a rail only from a clean start. The rise gives the function only from both rails at 0, the fall gives 0 only with the codeword that was evaluated, and every other case is X until VPC_B clears the rails.
-     - tests/verilog_models.tcl checks the Verilog models of BUF and XOR2 against this table row by row, X cases included. tests/schematic_reset.tcl covers the finding only as far as a schematic can. It shows that VPC_B clears every rail and inner node after a fall with the spacer applied, but it does not test the model. The statetable and the ``signoff`` logic check at tt and ss wait for the Liberty files (pending row ``project:characteriser``).
+     - tests/verilog_models.tcl checks the Verilog models of BUF, XOR2 and AND2 against this table row by row, X cases included. The ``signoff`` logic check compares those models with the extracted transistors at tt and ss and passes for all three gates. tests/schematic_reset.tcl shows that VPC_B clears every rail and inner node after a fall with the spacer applied. The statetable waits for the Liberty files (pending row ``project:characteriser``).
    * - R11
      - The sign-off manual says that inputs stay monotonic while ``precharge`` is false. The ``signoff`` logic check might then never move a pair to the spacer during evaluation, and the second removed-reset entry would be caught only by chance.
      - medium
      - The report.json of the first characterised cell shows whether the tour takes that move. If it does not, ``precharge`` is dropped and the tour checked again. If the order is still not walked, the ``logic`` fault entry becomes a listed miss.
-     - Not built yet. Pending rows ``project:characteriser`` and ``project:fault:removed_reset_logic``.
+     - Settled from the ``signoff`` logic check before characterisation, since that check runs from the Verilog models. With ``precharge = "!VPC"`` report.json gave 86 steps compared for the BUF and 169 for the XOR2, and the tour written beside it (models/CELL/CORNER/bench.v) never changed an input while VPC was high. We dropped ``precharge`` from every PFAL cell. The tour then moved a pair while VPC was high 22 times for the BUF and 70 times for the XOR2, including moves from a codeword to the spacer, and the clean cells still passed (76 and 121 steps compared). The fault entry ``remove_xor2_y_reset`` (the XOR2's Y reset device removed from schematic and layout) is caught by logic at tt, where report.json gives Y at 0.824 V after VPC_B rose against a model value of 0, so it is not a listed miss.
    * - R12
      - Moving a VPC_B edge closer to VPC's changes no rail, so a setup or hold on VPC_B could never be disturbed 30% short of its value in ``signoff`` arcs. OpenSTA would check it only against a clock, and the block has none.
      - medium
@@ -116,7 +116,7 @@ Findings
      - The pair tree has 15 nMOS on seven nets of three or more terminals each, so every diffusion region is contacted and the strip needs at least 6.62 um before its ends, against 6.44 um for 14 sites.
      - low
      - The locked 14-site goal stays, the AND2 is drawn at its least width, and the goal stays on the pending list with this arithmetic.
-     - AND2_GOAL_TEXT
+     - The AND2 is drawn at 16 sites (20.019 um2), and 15 sites cannot hold it: its strip needs 6.70 um of diffusion with the contact enclosure at both ends, and 6.97 um with the spacing to each cell edge, against 6.90 um. The ``signoff`` goals check fails it against the 14-site goal, and the row ``minrail:goals:minrail_pfal_and2_1.area_um2`` of signoff/pending keeps it open with this arithmetic.
    * - R21
      - The allowance of 0.25 fF belongs to one gate and is not split. 2.0% of the BUF's 18.5 fC is 0.19 fF, two load pins at the 5% pin test can add about 0.07 fF each, and a 10 um stub gives only 6.9% against the measured charge.
      - low
