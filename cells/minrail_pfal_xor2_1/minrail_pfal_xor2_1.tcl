@@ -32,6 +32,8 @@ set rail_riser 2.36
 # The A pads are 0.48 apart, so the A pins straddle the centre line half a
 # track off the li1 grid; on the grid, pads 0.68 apart would meet the reset bridges.
 set a_pin 0.23
+# VPC_B's pin stands right of its pad, where a router's via clears VPC's column
+set vpc_b_pin 2.16
 # B_N rises as far inboard of the rail riser as the B pad allows
 set b_n_leg 1.96
 # VPC rises on met1 between the reset pad and the rail via
@@ -48,6 +50,8 @@ set vpc_top 2.225
 set low_rail 1.58
 set high_rail 2.08
 set pin_y 2.0
+# VPC's pin stands on the side 1 pMOS source, below VPC's via
+set vpc_pin_y 1.745
 set bridge_bottom 0.73
 set bridge_top 0.88
 set reset_bar 1.61
@@ -156,6 +160,10 @@ foreach side {-1 1} {
         [side_x $side $ground] $vpc_top
     minrail::diffusion_contact p [side_x $side $rail_node] 2.08 2.41
     minrail::diffusion_contact p [side_x $side $ground] 2.08 2.41
+    # The source li1 reaches down to VPC's pin on side 1, and as far as the latch
+    # pad's li1 allows on side -1, so that the two rails see nearly the same VPC
+    set source_bottom [expr {$side == 1 ? $vpc_pin_y - 0.165 : $low_rail + 0.085 + 0.17}]
+    span locali $side [expr {$ground - 0.085}] $source_bottom [expr {$ground + 0.085}] 2.41
     minrail::via [side_x $side $ground] $vpc_top
 }
 
@@ -167,9 +175,20 @@ foreach side {-1 1} {
     minrail::li [side_x $side $cross_riser] 0.445 [side_x $side $cross_riser] $low_rail \
         [side_x $side $rail_via] $low_rail
     minrail::via [side_x $side $rail_via] $low_rail
-    minrail::m1 [side_x $side $rail_via] $low_rail [side_x $side $latch_pad] $low_rail
-    minrail::via [side_x $side $latch_pad] $low_rail
-    minrail::li [side_x $side $latch_pad] $pad_y [side_x $side $latch_pad] $low_rail
+    if {$side == 1} {
+        # The met1 drops over the riser to the latch pad at pad height, which
+        # leaves the column above the pad to VPC's pin
+        minrail::m1 [side_x $side $rail_via] $low_rail [side_x $side $rail_riser] $low_rail \
+            [side_x $side $rail_riser] $pad_y [side_x $side $latch_pad] $pad_y
+        minrail::via [side_x $side $latch_pad] $pad_y y
+    } else {
+        # The met1 stays on the low track here. Dropped on this side too, it
+        # couples Y_N to the strip of B, and the extracted spread at tt rose
+        # from 0.24% to 0.65%.
+        minrail::m1 [side_x $side $rail_via] $low_rail [side_x $side $latch_pad] $low_rail
+        minrail::via [side_x $side $latch_pad] $low_rail
+        minrail::li [side_x $side $latch_pad] $pad_y [side_x $side $latch_pad] $low_rail
+    }
     # Rail node up to its pMOS drain and the high track
     minrail::li [side_x $side $rail_riser] 0.445 [side_x $side $rail_riser] 2.245
     # li1 fills the corner between the riser and the drain contact, which would be a notch
@@ -196,6 +215,7 @@ proc lead {pin pad} {
 lead [side_x -1 $a_pin] [side_x -1 $tree_pad]
 lead [side_x 1 $a_pin] [side_x 1 $tree_pad]
 lead [expr {[side_x 1 $b_pad] + 0.46}] [side_x 1 $b_n_pad]
+lead $vpc_b_pin [side_x -1 $reset_pad]
 
 # TRIMS
 # B beside VPC, on the side where B has no pin
@@ -206,8 +226,10 @@ minrail::m1 [side_x -1 $b_trim_column] $pad_y [side_x -1 $b_trim_column] $b_trim
 # PINS
 minrail::pair_pins A [side_x -1 $a_pin] $pad_y input
 minrail::pair_pins B [side_x 1 $b_pad] $pad_y input
-minrail::pin VPC locali [expr {$centre - 0.085}] 0.28 [expr {$centre + 0.085}] 0.61 input
-minrail::pin VPC_B locali [expr {[side_x -1 $reset_pad] - 0.085}] [expr {$pad_y - 0.165}] \
-    [expr {[side_x -1 $reset_pad] + 0.085}] [expr {$pad_y + 0.165}] input
+set vpc_pin [side_x 1 $ground]
+minrail::pin VPC locali [expr {$vpc_pin - 0.085}] [expr {$vpc_pin_y - 0.165}] \
+    [expr {$vpc_pin + 0.085}] [expr {$vpc_pin_y + 0.165}] input
+minrail::pin VPC_B locali [expr {$vpc_b_pin - 0.085}] [expr {$pad_y - 0.165}] \
+    [expr {$vpc_b_pin + 0.085}] [expr {$pad_y + 0.165}] input
 minrail::power_pins
 minrail::pair_pins Y [expr {$centre + $twist_y_column}] $pin_y output
