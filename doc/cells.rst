@@ -131,6 +131,7 @@ The twelve nMOS form one strip, mirror-symmetric about the VPC contact. From the
 
 - Each reset pair is joined below the npc band and rises through its pad into a poly comb. The B loop runs over the comb and the B_N loop over the B loop.
 - Each rail runs on the low track on one side and on the high track on the other. At the centre Y drops from the high track to the low one on li1 and Y_N crosses it on met1. The output pins stand at that crossing.
+- Each rail hops from the low track to its latch pad on met1, over the other rail's riser. On the A_N side the hop drops over the riser and meets the latch pad at pad height, which leaves the column above the pad to the VPC pin. On the A side the hop stays on the low track. In a trial with the hop dropped on both sides, it coupled Y_N to the strip of B, and the extracted spread at tt rose from 0.24% to 0.65%.
 - VPC leaves the tree contact on met1, runs out low on each side, rises between the reset pad and the rail via, and reaches the pMOS sources along the top.
 - B's gate stands 0.09 um further from Y_N's contact than the least pitch. This leaves room to cut the strip at the Y reset device, which the removed-reset test bug does.
 
@@ -156,15 +157,41 @@ The LEF allows flips about the x axis only, and its pins are the labelled boxes 
      - 2.00
      - yes
    * - VPC
-     - 2.99
-     - 0.445
-     - yes
+     - 5.695
+     - 1.745
+     - no
    * - VPC_B
-     - 2.13
+     - 2.16
      - 1.16
      - no
 
-The A pads are 0.48 um apart, the least that poly spacing allows, so the A pins straddle the centre line. Pins on the li1 track would need pads 0.68 um apart, and the outer pad would then meet the corner of the reset bridge. The B pins stand on their pads, whose places are fixed by the rail riser between the reset pad and the B pad. No met1 via fits on the VPC pin within met1 spacing, between the VGND rail below it and the cell's own VPC met1 above it.
+The A pads are 0.48 um apart, the least that poly spacing allows, so the A pins straddle the centre line. Pins on the li1 track would need pads 0.68 um apart, and the outer pad would then meet the corner of the reset bridge. The B pins stand on their pads, whose places are fixed by the rail riser between the reset pad and the B pad.
+
+The VPC pin stands on the li1 of the pMOS source on the A_N side, which runs down below VPC's via. On the A side the source li1 runs down as far as the latch pad's li1 allows, so that the two rails see nearly the same VPC. The VPC_B pin stands 0.03 um right of its pad, on li1 widened from the pad, so that a router's met1 pad clears VPC's column. Earlier the VPC pin stood on the tree contact at the centre, where no via fits between the VGND rail and the cell's own VPC met1, and the VPC_B pin stood on its pad.
+
+tests/pin_access_test.tcl passes this cell. The table gives the via places that its search finds on the LEF of commit bbe5877 (5 nm steps, both via orientations), counted with a copy of its procedures. A pair's column counts the places that its complement can also take 0.46 um to the right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Via places
+     - Shared with the pair
+   * - A, A_N
+     - 31, 31
+     - 31
+   * - B, B_N
+     - 33, 48
+     - 21
+   * - Y, Y_N
+     - 63, 63
+     - 63
+   * - VPC
+     - 35 (0 on bacfcc5)
+     - none
+   * - VPC_B
+     - 16 (2 on bacfcc5)
+     - none
 
 In every mirror-symmetric strip that sets B and B_N side by side, one of the two gates faces a reset gate and the other a latch gate. We listed every such order of the twelve devices to check this. Here B's gate faces a reset gate across Y_N's contact, so B couples to VPC_B by 0.16 fF in the extracted netlist and B_N does not. The inputs rise while VPC_B is high, so every cycle with b = 1 returns that charge to VPC_B, about 0.3 fC at tt. We offset it on the side where B has no pin.
 
@@ -173,7 +200,7 @@ In every mirror-symmetric strip that sets B and B_N side by side, one of the two
 - The B loop runs as far above the reset comb as the B_N loop allows.
 - Y_N's met1 couples to VPC, which costs charge when Y evaluates. Its crossing starts as close to the VPC column as met1 spacing allows.
 
-The figures below are from ``make all`` and ``tclsh tests/extracted_balance.tcl`` (ideal VPC and VPC_B, 2 fF on each rail), on commit 19dd0ca for the drawing with mirrored pins and on commit 1a3b8b8 for this one.
+The figures below are from ``make all`` and ``tclsh tests/extracted_balance.tcl`` (ideal VPC and VPC_B, 2 fF on each rail), on commit 19dd0ca for the drawing with mirrored pins and on commit 1a3b8b8 for the pairs side by side. The tree of commit bbe5877, with the moved VPC pin, holds no AND2 layout and the script stops without one, so there we built the other three cells with ``make CELLS="minrail_pfal_buf_1 minrail_pfal_xor2_1 minrail_vpcdrv_2" all`` and ran the script's procedures on the XOR2 alone.
 
 .. list-table::
    :header-rows: 1
@@ -193,10 +220,15 @@ The figures below are from ``make all`` and ``tclsh tests/extracted_balance.tcl`
      - 0.258%
      - 22.024 to 22.059
      - 0.159%
+   * - VPC pin on the pMOS source (bbe5877)
+     - 24.542 to 24.603
+     - 0.245%
+     - 22.082 to 22.149
+     - 0.304%
 
-The largest remaining term makes the evaluations through m1 about 0.04 fC heavier than those through m2, because the strip of B stands on m1's side.
+The largest remaining term makes the evaluations through m1 about 0.04 fC heavier than those through m2, because the strip of B stands on m1's side. The moved VPC pin adds a second term. The source li1 under it runs further down beside Y_N's riser than its dummy on the A side runs beside Y's, and the evaluations that raise Y are 0.02 fC heavier at tt and 0.04 fC at ss than those that raise Y_N. In a trial, starting Y_N's crossing 0.125 um further from the VPC column evened this out (0.175% at tt, 0.173% at ss), but its via pad then took 15 of the Y pin's 63 via places, so the crossing stays where it was.
 
-The input pins load their driver as below. These are one-off ngspice runs of the extracted netlist of commit 1a3b8b8 at tt, charge over swing with VPC low, VPC_B high, the other inputs low and 2 fF on each rail. A and A_N differ by the raised half of the VPC track. B is 3.0% above B_N. B carries its coupling to VPC_B and its strip's coupling to VPC, and the longer B_N loop makes up most of that.
+The input pins load their driver as below, at tt from ``tclsh tests/pin_loads_test.tcl`` on the extracted netlist of commit bbe5877 (charge over swing with VPC low, VPC_B high and the other inputs low). Before the VPC pin moved, the same test on commit bacfcc5 gave 0.8091, 0.8134, 2.8633 and 2.7785 fF. A and A_N differ by the raised half of the VPC track. B is 3.0% above B_N. B carries its coupling to VPC_B and its strip's coupling to VPC, and the longer B_N loop makes up most of that.
 
 .. list-table::
    :header-rows: 1
@@ -204,13 +236,13 @@ The input pins load their driver as below. These are one-off ngspice runs of the
    * - Pin
      - Capacitance (fF)
    * - A
-     - 0.809
+     - 0.8095
    * - A_N
-     - 0.814
+     - 0.8134
    * - B
-     - 2.864
+     - 2.8659
    * - B_N
-     - 2.779
+     - 2.7830
 
 VPC driver
 ~~~~~~~~~~
