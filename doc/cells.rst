@@ -100,7 +100,7 @@ The wiring between the pins runs as follows.
 - The cross-couple straps are met1. Y_N crosses below the input pins and Y between the input and output pins. Each lands on the far latch pad from a leg that spans both strap heights, so that the two legs are mirror images.
 - The two reset gates are joined by an li1 ring over the pMOS. We chose li1 over a met1 strap because a met1 strap would run beside one rail's strap only, and a rail's coupling to VPC_B costs charge when VPC_B clears the residue.
 
-The straps and vias leave room for a router's mcon and its met1 pad on every pin. A one-off KLayout probe of the built GDS found such positions on all six signal pins. No test covers this yet.
+The straps and vias leave room for a router's mcon and its met1 pad on every pin, and tests/pin_access_test.tcl holds the committed LEF to that.
 
 The two straps cannot be mirror images, because each rail crosses the centre line on the same layer. Y_N's strap runs over the p-well and Y's over the n-well, and only Y's leg runs beside a VPC leg. Two dead ends even this out. The VPC met1 below the input pins runs on below Y_N's strap to its end, and Y's rail li1 runs on 0.29 um past its outer contact. Both lengths were set from the extracted balance, which moves by about 0.01% for each 0.01 um of the li1 end.
 
