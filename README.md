@@ -7,10 +7,11 @@ minrail is an add-on library of dual-rail PFAL gates for the SkyWater SKY130 pro
 | Cell | Inputs | Outputs | Function while VPC is high |
 | --- | --- | --- | --- |
 | minrail_pfal_buf_1 | A, A_N, VPC, VPC_B | Y, Y_N | Y = A |
+| minrail_pfal_and2_1 | A, A_N, B, B_N, VPC, VPC_B | Y, Y_N | Y = A & B |
 | minrail_pfal_xor2_1 | A, A_N, B, B_N, VPC, VPC_B | Y, Y_N | Y = A ^ B |
 | minrail_vpcdrv_2 | A | VPC, VPC_B | VPC follows A, VPC_B is its non-overlapping complement |
 
-Both rails of a PFAL gate are 0 while VPC_B is high. Every cell also has VPWR, VGND, VPB and VNB as in the kit. The list of what is not built or not met yet is signoff/pending.
+Both rails of a PFAL gate are 0 while VPC_B is high. The two pins of each rail pair sit side by side, the complement one li1 track to the right, and a PFAL cell may be flipped about the x axis only. Every cell also has VPWR, VGND, VPB and VNB as in the kit. The list of what is not built or not met yet is signoff/pending.
 
 ## Commands
 
