@@ -189,6 +189,17 @@ proc rspal::spiceinit_lines {} {
     return [list "set ngbehavior=hsa" "set ng_nomodcheck" "set num_threads=1"]
 }
 
+# Writes a deck as bench.spice in its own run folder, with the .spiceinit beside it
+proc rspal::write_deck {folder lines} {
+    file mkdir $folder
+    set channel [open [file join $folder bench.spice] w]
+    puts $channel [join $lines \n]
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel [join [spiceinit_lines] \n]
+    close $channel
+}
+
 proc rspal::model_lines {pdk_root process temperature} {
     variable models
     variable simulator_options

@@ -133,3 +133,34 @@ proc lef::read {path} {
 proc lef::um {nanometres} {
     return [format %.3f [expr {$nanometres / 1000.0}]]
 }
+
+# The macro named cell in one LEF file. A file that cannot be read or parsed,
+# or that lacks the macro, raises an error.
+proc lef::macro {path cell} {
+    set macros [read $path]
+    if {![dict exists $macros $cell]} {
+        error "$path holds no MACRO $cell"
+    }
+    return [dict get $macros $cell]
+}
+
+# One case of a rule on a LEF macro. The judge, given the macro, returns its
+# faults, none on a pass. The outcome (pass, fail or error) and its detail
+# must be the expected ones.
+proc lef::check {name path cell judge clean expected pattern} {
+    if {[catch {{*}$judge [macro $path $cell]} faults]} {
+        set outcome error
+        set detail $faults
+    } elseif {[llength $faults] > 0} {
+        set outcome fail
+        set detail [join $faults "; "]
+    } else {
+        set outcome pass
+        set detail $clean
+    }
+    set ok [expr {$outcome eq $expected && [regexp -- $pattern $detail]}]
+    report $name $ok "$outcome ($detail), expected $expected matching '$pattern'"
+    if {$ok} {
+        puts "      $detail"
+    }
+}

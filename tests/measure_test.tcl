@@ -219,12 +219,7 @@ lappend lines {*}[rspal::source_lines $schedule $vectors {a} $vdd]
 lappend lines {*}[rspal::meter_lines]
 lappend lines {*}[split [string trim [read_file [case capacitor_load.spice]]] \n]
 lappend lines {*}[rspal::control_lines $schedule $columns waves.txt] .end
-set channel [open [file join $folder bench.spice] w]
-puts $channel [join $lines \n]
-close $channel
-set channel [open [file join $folder .spiceinit] w]
-puts $channel [join [rspal::spiceinit_lines] \n]
-close $channel
+rspal::write_deck $folder $lines
 set env(HOME) $folder
 simulate [list $folder]
 expect_no_error "capacitor bench runs" {

@@ -110,34 +110,9 @@ proc pair_pins::macro_faults {macro description} {
     return $faults
 }
 
-# Faults of the macro named cell in one LEF file. A file that cannot be read
-# or parsed, or that lacks the macro, raises an error.
-proc pair_pins::lef_faults {path cell} {
-    set macros [lef::read $path]
-    if {![dict exists $macros $cell]} {
-        error "$path holds no MACRO $cell"
-    }
-    return [macro_faults $cell [dict get $macros $cell]]
-}
-
-# RUN
-
 proc pair_pins::check {name path cell expected pattern} {
-    if {[catch {lef_faults $path $cell} faults]} {
-        set outcome error
-        set detail $faults
-    } elseif {[llength $faults] > 0} {
-        set outcome fail
-        set detail [join $faults "; "]
-    } else {
-        set outcome pass
-        set detail "every pair keeps the rules"
-    }
-    set ok [expr {$outcome eq $expected && [regexp -- $pattern $detail]}]
-    report $name $ok "$outcome ($detail), expected $expected matching '$pattern'"
-    if {$ok} {
-        puts "      $detail"
-    }
+    lef::check $name $path $cell [list pair_pins::macro_faults $cell] \
+        "every pair keeps the rules" $expected $pattern
 }
 
 set cases [file join $root tests cases]

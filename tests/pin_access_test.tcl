@@ -135,27 +135,8 @@ proc pin_access::macro_faults {description} {
 }
 
 proc pin_access::check {name path cell expected pattern} {
-    if {[catch {
-        set macros [lef::read $path]
-        if {![dict exists $macros $cell]} {
-            error "$path holds no MACRO $cell"
-        }
-        macro_faults [dict get $macros $cell]
-    } faults]} {
-        set outcome error
-        set detail $faults
-    } elseif {[llength $faults] > 0} {
-        set outcome fail
-        set detail [join $faults "; "]
-    } else {
-        set outcome pass
-        set detail "every signal pin can take a via"
-    }
-    set ok [expr {$outcome eq $expected && [regexp -- $pattern $detail]}]
-    report $name $ok "$outcome ($detail), expected $expected matching '$pattern'"
-    if {$ok} {
-        puts "      $detail"
-    }
+    lef::check $name $path $cell pin_access::macro_faults \
+        "every signal pin can take a via" $expected $pattern
 }
 
 # OWN CASES

@@ -168,13 +168,7 @@ proc pin_loads::write_bench {folder cell netlist corner pins outputs} {
     lappend lines "x1 $nodes $cell"
     lappend lines {*}[rspal::control_lines $schedule [columns $pins] waves.txt]
     lappend lines .end
-    file mkdir $folder
-    set channel [open [file join $folder bench.spice] w]
-    puts $channel [join $lines \n]
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel [join [rspal::spiceinit_lines] \n]
-    close $channel
+    rspal::write_deck $folder $lines
     return $schedule
 }
 

@@ -124,13 +124,7 @@ proc write_bench {folder cell netlist corner schedule vectors} {
     lappend lines "cy y 0 $rail_load" "cyn y_n 0 $rail_load"
     lappend lines {*}[rspal::control_lines $schedule [columns $cell] waves.txt]
     lappend lines .end
-    file mkdir $folder
-    set channel [open [file join $folder bench.spice] w]
-    puts $channel [join $lines \n]
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel [join [rspal::spiceinit_lines] \n]
-    close $channel
+    rspal::write_deck $folder $lines
 }
 
 proc columns {cell} {
