@@ -31,6 +31,7 @@ namespace eval minrail {
     variable pin_height 0.33
 
     variable width 0
+    variable centre 0
     variable cell ""
     variable kind plain
     variable port_index 0
@@ -120,6 +121,25 @@ proc minrail::rails {} {
             rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
         }
     }
+}
+
+# MIRRORED CELLS
+# A cell drawn as mirror images about a vertical centre line gives x as an
+# offset from it on side -1 or 1.
+proc minrail::mirror_about {x} {
+    variable centre
+    set centre $x
+}
+
+proc minrail::side_x {side offset} {
+    variable centre
+    return [expr {$centre + $side * $offset}]
+}
+
+proc minrail::span {layer side offset0 y0 offset1 y1} {
+    set xa [side_x $side $offset0]
+    set xb [side_x $side $offset1]
+    rect $layer [expr {min($xa, $xb)}] $y0 [expr {max($xa, $xb)}] $y1
 }
 
 # DEVICES

@@ -49,65 +49,57 @@ set high_landing 1.24
 set vpc_stub 1.0
 set trim 0.29
 
-proc side_x {side offset} {
-    return [expr {$::centre + $side * $offset}]
-}
-
-proc span {layer side offset0 y0 offset1 y1} {
-    set xa [side_x $side $offset0]
-    set xb [side_x $side $offset1]
-    minrail::rect $layer [expr {min($xa, $xb)}] $y0 [expr {max($xa, $xb)}] $y1
-}
+minrail::mirror_about $centre
 
 # DIFFUSION
-minrail::diffusion n [side_x -1 $diffusion_end] 0.235 [side_x 1 $diffusion_end] 0.655
+minrail::diffusion n [minrail::side_x -1 $diffusion_end] 0.235 [minrail::side_x 1 $diffusion_end] 0.655
 foreach side {-1 1} {
-    span pdiff $side [expr {$rail - 0.125}] 1.485 [expr {$vpc_source + 0.125}] 1.905
+    minrail::span pdiff $side [expr {$rail - 0.125}] 1.485 [expr {$vpc_source + 0.125}] 1.905
 }
 
 # GATES
 # The latch and reset pads step outward, so that the rail's li1 rises beside the latch
 foreach side {-1 1} {
-    minrail::gate n [side_x $side $tree] 0.235 0.655
-    minrail::poly_wire [side_x $side $tree] 0.7 [side_x $side $tree] 1.1
-    minrail::poly_contact [side_x $side $tree] $pad_y
-    minrail::gate n [side_x $side $latch] 0.235 0.655
-    minrail::gate p [side_x $side $latch] 1.485 1.905
-    minrail::poly_wire [side_x $side $latch] 0.7 [side_x $side $latch] 1.5
-    minrail::poly_contact [side_x $side $latch_pad] $pad_y
-    minrail::gate n [side_x $side $reset] 0.235 0.655
-    minrail::poly_wire [side_x $side $reset] 0.7 [side_x $side $reset] 1.1
-    minrail::poly_contact [side_x $side $reset_pad] $pad_y
+    minrail::gate n [minrail::side_x $side $tree] 0.235 0.655
+    minrail::poly_wire [minrail::side_x $side $tree] 0.7 [minrail::side_x $side $tree] 1.1
+    minrail::poly_contact [minrail::side_x $side $tree] $pad_y
+    minrail::gate n [minrail::side_x $side $latch] 0.235 0.655
+    minrail::gate p [minrail::side_x $side $latch] 1.485 1.905
+    minrail::poly_wire [minrail::side_x $side $latch] 0.7 [minrail::side_x $side $latch] 1.5
+    minrail::poly_contact [minrail::side_x $side $latch_pad] $pad_y
+    minrail::gate n [minrail::side_x $side $reset] 0.235 0.655
+    minrail::poly_wire [minrail::side_x $side $reset] 0.7 [minrail::side_x $side $reset] 1.1
+    minrail::poly_contact [minrail::side_x $side $reset_pad] $pad_y
 }
 
 # nMOS CONTACTS
 minrail::diffusion_contact n $centre 0.28 0.61
 foreach side {-1 1} {
-    minrail::diffusion_contact n [side_x $side $rail] 0.28 0.61
-    minrail::diffusion_contact n [side_x $side $outer] 0.28 0.61
-    minrail::li [side_x $side $rail] $rail_join [side_x $side $outer] $rail_join \
-        [side_x $side $outer] 0.445
+    minrail::diffusion_contact n [minrail::side_x $side $rail] 0.28 0.61
+    minrail::diffusion_contact n [minrail::side_x $side $outer] 0.28 0.61
+    minrail::li [minrail::side_x $side $rail] $rail_join [minrail::side_x $side $outer] $rail_join \
+        [minrail::side_x $side $outer] 0.445
     # The ground contact sits low, so that the rail's li1 passes above it
-    minrail::contact n [side_x $side $ground] 0.36
-    span locali $side [expr {$ground - 0.085}] 0 [expr {$ground + 0.085}] 0.445
+    minrail::contact n [minrail::side_x $side $ground] 0.36
+    minrail::span locali $side [expr {$ground - 0.085}] 0 [expr {$ground + 0.085}] 0.445
 }
-minrail::li [side_x -1 $outer] $rail_join [side_x -1 [expr {$outer + $trim}]] $rail_join
+minrail::li [minrail::side_x -1 $outer] $rail_join [minrail::side_x -1 [expr {$outer + $trim}]] $rail_join
 
 # pMOS CONTACTS
 foreach side {-1 1} {
-    minrail::diffusion_contact p [side_x $side $rail] 1.53 1.86
-    minrail::diffusion_contact p [side_x $side $vpc_source] 1.53 1.86
-    span locali $side [expr {$vpc_source - 0.085}] 1.53 [expr {$vpc_source + 0.085}] $vpc_top
+    minrail::diffusion_contact p [minrail::side_x $side $rail] 1.53 1.86
+    minrail::diffusion_contact p [minrail::side_x $side $vpc_source] 1.53 1.86
+    minrail::span locali $side [expr {$vpc_source - 0.085}] 1.53 [expr {$vpc_source + 0.085}] $vpc_top
 }
 
 # RAILS AND INPUTS
 # Each rail rises on li1 from its nMOS contact to its pMOS drain and turns in to
 # its pin beside the centre line. Each input pin lies on its gate's pad.
 foreach side {-1 1} {
-    span locali $side [expr {$rail - 0.085}] 0.28 [expr {$rail + 0.085}] 1.86
-    span locali $side [expr {$pin - 0.085}] [expr {$output_y - 0.165}] \
+    minrail::span locali $side [expr {$rail - 0.085}] 0.28 [expr {$rail + 0.085}] 1.86
+    minrail::span locali $side [expr {$pin - 0.085}] [expr {$output_y - 0.165}] \
         [expr {$rail + 0.085}] [expr {$output_y + 0.165}]
-    span locali $side [expr {$pin - 0.085}] [expr {$pad_y - 0.165}] \
+    minrail::span locali $side [expr {$pin - 0.085}] [expr {$pad_y - 0.165}] \
         [expr {$tree + 0.085}] [expr {$pad_y + 0.165}]
 }
 
@@ -115,44 +107,44 @@ foreach side {-1 1} {
 # The nMOS source on the centre line reaches the right pMOS source on met1 below
 # the pins, and a met1 track above the output pins joins the left one.
 minrail::via $centre $vpc_bottom
-minrail::m1 [side_x -1 $vpc_stub] $vpc_wire [side_x 1 $vpc_source] $vpc_wire \
-    [side_x 1 $vpc_source] $vpc_track [side_x -1 $vpc_source] $vpc_track \
-    [side_x -1 $vpc_source] $vpc_top_via
-minrail::via [side_x 1 $vpc_source] $vpc_source_via y
-minrail::via [side_x -1 $vpc_source] $vpc_top_via
-span metal1 -1 [expr {$vpc_source - 0.145}] $vpc_top_via [expr {$vpc_source + 0.145}] $vpc_track
+minrail::m1 [minrail::side_x -1 $vpc_stub] $vpc_wire [minrail::side_x 1 $vpc_source] $vpc_wire \
+    [minrail::side_x 1 $vpc_source] $vpc_track [minrail::side_x -1 $vpc_source] $vpc_track \
+    [minrail::side_x -1 $vpc_source] $vpc_top_via
+minrail::via [minrail::side_x 1 $vpc_source] $vpc_source_via y
+minrail::via [minrail::side_x -1 $vpc_source] $vpc_top_via
+minrail::span metal1 -1 [expr {$vpc_source - 0.145}] $vpc_top_via [expr {$vpc_source + 0.145}] $vpc_track
 
 # CROSS-COUPLE
 # Y_N crosses below the input pins and Y between the input and output pins. Each
 # lands on the far latch pad from a leg that spans both tracks, so that the two
 # legs are mirror images.
-minrail::via [side_x 1 $rail] $low_via
-minrail::m1 [side_x 1 $rail] $low_strap [side_x -1 $leg] $low_strap \
-    [side_x -1 $leg] $middle_strap
-minrail::via [side_x -1 $latch_pad] $low_landing y
-span metal1 -1 [expr {$latch_pad - 0.115}] $low_strap [expr {$leg - 0.07}] $low_landing
-minrail::via [side_x -1 $rail] $middle_strap y
-minrail::m1 [side_x -1 $rail] $middle_strap [side_x 1 $leg] $middle_strap \
-    [side_x 1 $leg] $low_strap
-minrail::via [side_x 1 $latch_pad] $high_landing y
-span metal1 1 [expr {$latch_pad - 0.115}] $high_landing [expr {$leg - 0.07}] $middle_strap
+minrail::via [minrail::side_x 1 $rail] $low_via
+minrail::m1 [minrail::side_x 1 $rail] $low_strap [minrail::side_x -1 $leg] $low_strap \
+    [minrail::side_x -1 $leg] $middle_strap
+minrail::via [minrail::side_x -1 $latch_pad] $low_landing y
+minrail::span metal1 -1 [expr {$latch_pad - 0.115}] $low_strap [expr {$leg - 0.07}] $low_landing
+minrail::via [minrail::side_x -1 $rail] $middle_strap y
+minrail::m1 [minrail::side_x -1 $rail] $middle_strap [minrail::side_x 1 $leg] $middle_strap \
+    [minrail::side_x 1 $leg] $low_strap
+minrail::via [minrail::side_x 1 $latch_pad] $high_landing y
+minrail::span metal1 1 [expr {$latch_pad - 0.115}] $high_landing [expr {$leg - 0.07}] $middle_strap
 
 # VPC_B
 # An li1 ring over the pMOS joins the two reset pads and passes both rails alike,
 # because a rail's coupling to VPC_B also costs charge when the reset clears the residue.
 foreach side {-1 1} {
-    span locali $side $reset_pad [expr {$pad_y - 0.165}] [expr {$reset_riser + 0.085}] \
+    minrail::span locali $side $reset_pad [expr {$pad_y - 0.165}] [expr {$reset_riser + 0.085}] \
         [expr {$pad_y + 0.165}]
 }
-minrail::li [side_x -1 $reset_riser] $pad_y [side_x -1 $reset_riser] $ring_y \
-    [side_x 1 $reset_riser] $ring_y [side_x 1 $reset_riser] $pad_y
+minrail::li [minrail::side_x -1 $reset_riser] $pad_y [minrail::side_x -1 $reset_riser] $ring_y \
+    [minrail::side_x 1 $reset_riser] $ring_y [minrail::side_x 1 $reset_riser] $pad_y
 
 # PINS
 # VPC and VPC_B are labelled where a router's mcon clears the cell's met1
-minrail::pair_pins A [side_x -1 $pin] $pad_y input
-minrail::pin VPC locali [expr {[side_x -1 $vpc_source] - 0.085}] 1.53 \
-    [expr {[side_x -1 $vpc_source] + 0.085}] 1.86 input
-minrail::pin VPC_B locali [expr {[side_x 1 $reset_riser] - 0.085}] [expr {$vpc_b_pin_y - 0.165}] \
-    [expr {[side_x 1 $reset_riser] + 0.085}] [expr {$vpc_b_pin_y + 0.165}] input
+minrail::pair_pins A [minrail::side_x -1 $pin] $pad_y input
+minrail::pin VPC locali [expr {[minrail::side_x -1 $vpc_source] - 0.085}] 1.53 \
+    [expr {[minrail::side_x -1 $vpc_source] + 0.085}] 1.86 input
+minrail::pin VPC_B locali [expr {[minrail::side_x 1 $reset_riser] - 0.085}] [expr {$vpc_b_pin_y - 0.165}] \
+    [expr {[minrail::side_x 1 $reset_riser] + 0.085}] [expr {$vpc_b_pin_y + 0.165}] input
 minrail::power_pins
-minrail::pair_pins Y [side_x -1 $pin] $output_y output
+minrail::pair_pins Y [minrail::side_x -1 $pin] $output_y output

@@ -83,69 +83,61 @@ set b_trim_end 2.15
 set vpc_step 0.6
 set vpc_track_m2 1.3
 
-proc side_x {side offset} {
-    return [expr {$::centre + $side * $offset}]
-}
-
-proc span {layer side offset0 y0 offset1 y1} {
-    set xa [side_x $side $offset0]
-    set xb [side_x $side $offset1]
-    minrail::rect $layer [expr {min($xa, $xb)}] $y0 [expr {max($xa, $xb)}] $y1
-}
+minrail::mirror_about $centre
 
 # DIFFUSION
-minrail::diffusion n [side_x -1 $diffusion_end] 0.235 [side_x 1 $diffusion_end] 0.655
+minrail::diffusion n [minrail::side_x -1 $diffusion_end] 0.235 [minrail::side_x 1 $diffusion_end] 0.655
 foreach side {-1 1} {
-    span pdiff $side [expr {$rail_node - 0.125}] 2.035 $diffusion_end 2.455
+    minrail::span pdiff $side [expr {$rail_node - 0.125}] 2.035 $diffusion_end 2.455
 }
 
 # GATES
 foreach side {-1 1} {
     foreach offset [list $tree $reset_inner $reset_outer $b_gate $b_n_gate $latch] {
-        minrail::gate n [side_x $side $offset] 0.235 0.655
+        minrail::gate n [minrail::side_x $side $offset] 0.235 0.655
     }
     # A and A_N
-    minrail::poly_wire [side_x $side $tree] 0.7 [side_x $side $tree] $pad_y
-    minrail::poly_contact [side_x $side $tree_pad] $pad_y
+    minrail::poly_wire [minrail::side_x $side $tree] 0.7 [minrail::side_x $side $tree] $pad_y
+    minrail::poly_contact [minrail::side_x $side $tree_pad] $pad_y
     # Reset pair joined over its ground node below the band, then up through the pad to the comb
-    span poly $side [expr {$reset_inner - 0.075}] $bridge_bottom [expr {$reset_outer + 0.075}] $bridge_top
+    minrail::span poly $side [expr {$reset_inner - 0.075}] $bridge_bottom [expr {$reset_outer + 0.075}] $bridge_top
     foreach offset [list $reset_inner $reset_outer] {
-        span poly $side [expr {$offset - 0.075}] 0.7 [expr {$offset + 0.075}] $bridge_top
+        minrail::span poly $side [expr {$offset - 0.075}] 0.7 [expr {$offset + 0.075}] $bridge_top
     }
-    span poly $side [expr {$reset_pad - 0.135}] $bridge_top [expr {$reset_pad + 0.135}] 1.0
-    minrail::poly_contact [side_x $side $reset_pad] $pad_y
-    minrail::poly_wire [side_x $side $reset_pad] $pad_y [side_x $side $reset_pad] $reset_bar
+    minrail::span poly $side [expr {$reset_pad - 0.135}] $bridge_top [expr {$reset_pad + 0.135}] 1.0
+    minrail::poly_contact [minrail::side_x $side $reset_pad] $pad_y
+    minrail::poly_wire [minrail::side_x $side $reset_pad] $pad_y [minrail::side_x $side $reset_pad] $reset_bar
     # B, up through its pad to the inner loop
-    minrail::poly_wire [side_x $side $b_gate] 0.7 [side_x $side $b_gate] $pad_y
-    minrail::poly_contact [side_x $side $b_pad] $pad_y
-    minrail::poly_wire [side_x $side $b_pad] $pad_y [side_x $side $b_pad] $b_bar
+    minrail::poly_wire [minrail::side_x $side $b_gate] 0.7 [minrail::side_x $side $b_gate] $pad_y
+    minrail::poly_contact [minrail::side_x $side $b_pad] $pad_y
+    minrail::poly_wire [minrail::side_x $side $b_pad] $pad_y [minrail::side_x $side $b_pad] $b_bar
     # B_N, up through its pad to the outer loop, inboard of the pMOS
-    minrail::poly_wire [side_x $side $b_n_gate] 0.7 [side_x $side $b_n_gate] $pad_y
-    minrail::poly_contact [side_x $side $b_n_pad] $pad_y
-    minrail::poly_wire [side_x $side $b_n_leg] $pad_y [side_x $side $b_n_leg] $b_n_bar
+    minrail::poly_wire [minrail::side_x $side $b_n_gate] 0.7 [minrail::side_x $side $b_n_gate] $pad_y
+    minrail::poly_contact [minrail::side_x $side $b_n_pad] $pad_y
+    minrail::poly_wire [minrail::side_x $side $b_n_leg] $pad_y [minrail::side_x $side $b_n_leg] $b_n_bar
     # Latch, through to its pMOS, contacted outboard
-    minrail::gate p [side_x $side $latch] 2.035 2.455
-    minrail::poly_wire [side_x $side $latch] 0.7 [side_x $side $latch] 2.0
-    minrail::poly_contact [side_x $side $latch_pad] $pad_y
-    span poly $side $latch 0.995 $latch_pad 1.325
+    minrail::gate p [minrail::side_x $side $latch] 2.035 2.455
+    minrail::poly_wire [minrail::side_x $side $latch] 0.7 [minrail::side_x $side $latch] 2.0
+    minrail::poly_contact [minrail::side_x $side $latch_pad] $pad_y
+    minrail::span poly $side $latch 0.995 $latch_pad 1.325
 }
 # Reset comb inside the B loop, B loop inside the B_N loop
-minrail::poly_wire [side_x -1 $reset_pad] $reset_bar [side_x 1 $reset_pad] $reset_bar
-minrail::poly_wire [side_x -1 $b_pad] $b_bar [side_x 1 $b_pad] $b_bar
-minrail::poly_wire [side_x -1 $b_n_leg] $b_n_bar [side_x 1 $b_n_leg] $b_n_bar
+minrail::poly_wire [minrail::side_x -1 $reset_pad] $reset_bar [minrail::side_x 1 $reset_pad] $reset_bar
+minrail::poly_wire [minrail::side_x -1 $b_pad] $b_bar [minrail::side_x 1 $b_pad] $b_bar
+minrail::poly_wire [minrail::side_x -1 $b_n_leg] $b_n_bar [minrail::side_x 1 $b_n_leg] $b_n_bar
 
 # nMOS CONTACTS
 minrail::diffusion_contact n $centre 0.28 0.61
 foreach side {-1 1} {
     foreach offset [list $inner_node $reset_ground $cross_node $outer_node $rail_node $ground] {
-        minrail::diffusion_contact n [side_x $side $offset] 0.28 0.61
+        minrail::diffusion_contact n [minrail::side_x $side $offset] 0.28 0.61
     }
-    minrail::li [side_x $side $reset_ground] 0 [side_x $side $reset_ground] 0.445
-    minrail::li [side_x $side $ground] 0 [side_x $side $ground] 0.445
+    minrail::li [minrail::side_x $side $reset_ground] 0 [minrail::side_x $side $reset_ground] 0.445
+    minrail::li [minrail::side_x $side $ground] 0 [minrail::side_x $side $ground] 0.445
     # m1 and m2 on their own side
-    minrail::via [side_x $side $inner_node] $strap_y
-    minrail::via [side_x $side $outer_node] $strap_y
-    minrail::m1 [side_x $side $inner_node] $strap_y [side_x $side $outer_node] $strap_y
+    minrail::via [minrail::side_x $side $inner_node] $strap_y
+    minrail::via [minrail::side_x $side $outer_node] $strap_y
+    minrail::m1 [minrail::side_x $side $inner_node] $strap_y [minrail::side_x $side $outer_node] $strap_y
 }
 
 # VPC
@@ -153,18 +145,18 @@ foreach side {-1 1} {
 minrail::li $centre 0.445 $centre $vpc_centre_via
 minrail::via $centre $vpc_centre_via
 minrail::m1 $centre $vpc_centre_via $centre $vpc_track
-minrail::m1 [side_x -1 $vpc_column] $vpc_track [side_x 1 $vpc_step] $vpc_track \
-    [side_x 1 $vpc_step] $vpc_track_m2 [side_x 1 $vpc_column] $vpc_track_m2
+minrail::m1 [minrail::side_x -1 $vpc_column] $vpc_track [minrail::side_x 1 $vpc_step] $vpc_track \
+    [minrail::side_x 1 $vpc_step] $vpc_track_m2 [minrail::side_x 1 $vpc_column] $vpc_track_m2
 foreach side {-1 1} {
-    minrail::m1 [side_x $side $vpc_column] $vpc_track [side_x $side $vpc_column] $vpc_top \
-        [side_x $side $ground] $vpc_top
-    minrail::diffusion_contact p [side_x $side $rail_node] 2.08 2.41
-    minrail::diffusion_contact p [side_x $side $ground] 2.08 2.41
+    minrail::m1 [minrail::side_x $side $vpc_column] $vpc_track [minrail::side_x $side $vpc_column] $vpc_top \
+        [minrail::side_x $side $ground] $vpc_top
+    minrail::diffusion_contact p [minrail::side_x $side $rail_node] 2.08 2.41
+    minrail::diffusion_contact p [minrail::side_x $side $ground] 2.08 2.41
     # The source li1 reaches down to VPC's pin on side 1, and as far as the latch
     # pad's li1 allows on side -1, so that the two rails see nearly the same VPC
     set source_bottom [expr {$side == 1 ? $vpc_pin_y - 0.165 : $low_rail + 0.085 + 0.17}]
-    span locali $side [expr {$ground - 0.085}] $source_bottom [expr {$ground + 0.085}] 2.41
-    minrail::via [side_x $side $ground] $vpc_top
+    minrail::span locali $side [expr {$ground - 0.085}] $source_bottom [expr {$ground + 0.085}] 2.41
+    minrail::via [minrail::side_x $side $ground] $vpc_top
 }
 
 # RAILS
@@ -172,38 +164,38 @@ foreach side {-1 1} {
 # so that both see the same neighbours. Side -1: Y_N low, Y high; side 1: the mirror.
 foreach side {-1 1} {
     # Cross node up to the low track, then on met1 over the rail riser to the latch pad
-    minrail::li [side_x $side $cross_riser] 0.445 [side_x $side $cross_riser] $low_rail \
-        [side_x $side $rail_via] $low_rail
-    minrail::via [side_x $side $rail_via] $low_rail
+    minrail::li [minrail::side_x $side $cross_riser] 0.445 [minrail::side_x $side $cross_riser] $low_rail \
+        [minrail::side_x $side $rail_via] $low_rail
+    minrail::via [minrail::side_x $side $rail_via] $low_rail
     if {$side == 1} {
         # The met1 drops over the riser to the latch pad at pad height, which
         # leaves the column above the pad to VPC's pin
-        minrail::m1 [side_x $side $rail_via] $low_rail [side_x $side $rail_riser] $low_rail \
-            [side_x $side $rail_riser] $pad_y [side_x $side $latch_pad] $pad_y
-        minrail::via [side_x $side $latch_pad] $pad_y y
+        minrail::m1 [minrail::side_x $side $rail_via] $low_rail [minrail::side_x $side $rail_riser] $low_rail \
+            [minrail::side_x $side $rail_riser] $pad_y [minrail::side_x $side $latch_pad] $pad_y
+        minrail::via [minrail::side_x $side $latch_pad] $pad_y y
     } else {
         # The met1 stays on the low track here. Dropped on this side too, it
         # couples Y_N to the strip of B, and the extracted spread at tt rose
         # from 0.24% to 0.65%.
-        minrail::m1 [side_x $side $rail_via] $low_rail [side_x $side $latch_pad] $low_rail
-        minrail::via [side_x $side $latch_pad] $low_rail
-        minrail::li [side_x $side $latch_pad] $pad_y [side_x $side $latch_pad] $low_rail
+        minrail::m1 [minrail::side_x $side $rail_via] $low_rail [minrail::side_x $side $latch_pad] $low_rail
+        minrail::via [minrail::side_x $side $latch_pad] $low_rail
+        minrail::li [minrail::side_x $side $latch_pad] $pad_y [minrail::side_x $side $latch_pad] $low_rail
     }
     # Rail node up to its pMOS drain and the high track
-    minrail::li [side_x $side $rail_riser] 0.445 [side_x $side $rail_riser] 2.245
+    minrail::li [minrail::side_x $side $rail_riser] 0.445 [minrail::side_x $side $rail_riser] 2.245
     # li1 fills the corner between the riser and the drain contact, which would be a notch
-    span locali $side [expr {$rail_node - 0.085}] 2.08 [expr {$rail_riser + 0.085}] 2.41
+    minrail::span locali $side [expr {$rail_node - 0.085}] 2.08 [expr {$rail_riser + 0.085}] 2.41
 }
 # Y: high track on side -1, down to the low track and on along it to side 1
-minrail::li [side_x -1 $rail_riser] $high_rail [expr {$centre + $twist_y_column}] $high_rail \
-    [expr {$centre + $twist_y_column}] $low_rail [side_x 1 $cross_riser] $low_rail
+minrail::li [minrail::side_x -1 $rail_riser] $high_rail [expr {$centre + $twist_y_column}] $high_rail \
+    [expr {$centre + $twist_y_column}] $low_rail [minrail::side_x 1 $cross_riser] $low_rail
 # Y_N: low track on side -1, met1 over Y, high track on side 1
-minrail::li [side_x -1 $cross_riser] $low_rail [expr {$centre + $twist_start}] $low_rail
+minrail::li [minrail::side_x -1 $cross_riser] $low_rail [expr {$centre + $twist_start}] $low_rail
 minrail::via [expr {$centre + $twist_start}] $low_rail
 minrail::m1 [expr {$centre + $twist_start}] $low_rail [expr {$centre + $twist_end}] $low_rail \
     [expr {$centre + $twist_end}] $high_rail
 minrail::via [expr {$centre + $twist_end}] $high_rail y
-minrail::li $centre $high_rail [side_x 1 $rail_riser] $high_rail
+minrail::li $centre $high_rail [minrail::side_x 1 $rail_riser] $high_rail
 minrail::li $centre [expr {$pin_y - 0.165 + 0.085}] $centre $high_rail
 
 # INPUT LEADS
@@ -212,21 +204,21 @@ proc lead {pin pad} {
     minrail::rect locali [expr {min($pin, $pad) - 0.085}] [expr {$::pad_y - 0.165}] \
         [expr {max($pin, $pad) + 0.085}] [expr {$::pad_y + 0.165}]
 }
-lead [side_x -1 $a_pin] [side_x -1 $tree_pad]
-lead [side_x 1 $a_pin] [side_x 1 $tree_pad]
-lead [expr {[side_x 1 $b_pad] + 0.46}] [side_x 1 $b_n_pad]
-lead $vpc_b_pin [side_x -1 $reset_pad]
+lead [minrail::side_x -1 $a_pin] [minrail::side_x -1 $tree_pad]
+lead [minrail::side_x 1 $a_pin] [minrail::side_x 1 $tree_pad]
+lead [expr {[minrail::side_x 1 $b_pad] + 0.46}] [minrail::side_x 1 $b_n_pad]
+lead $vpc_b_pin [minrail::side_x -1 $reset_pad]
 
 # TRIMS
 # B beside VPC, on the side where B has no pin
-minrail::via [side_x -1 $b_pad] $pad_y y
-minrail::m1 [side_x -1 $b_trim_column] $pad_y [side_x -1 $b_trim_column] $b_trim_y \
-    [side_x -1 $b_trim_end] $b_trim_y
+minrail::via [minrail::side_x -1 $b_pad] $pad_y y
+minrail::m1 [minrail::side_x -1 $b_trim_column] $pad_y [minrail::side_x -1 $b_trim_column] $b_trim_y \
+    [minrail::side_x -1 $b_trim_end] $b_trim_y
 
 # PINS
-minrail::pair_pins A [side_x -1 $a_pin] $pad_y input
-minrail::pair_pins B [side_x 1 $b_pad] $pad_y input
-set vpc_pin [side_x 1 $ground]
+minrail::pair_pins A [minrail::side_x -1 $a_pin] $pad_y input
+minrail::pair_pins B [minrail::side_x 1 $b_pad] $pad_y input
+set vpc_pin [minrail::side_x 1 $ground]
 minrail::pin VPC locali [expr {$vpc_pin - 0.085}] [expr {$vpc_pin_y - 0.165}] \
     [expr {$vpc_pin + 0.085}] [expr {$vpc_pin_y + 0.165}] input
 minrail::pin VPC_B locali [expr {$vpc_b_pin - 0.085}] [expr {$pad_y - 0.165}] \
