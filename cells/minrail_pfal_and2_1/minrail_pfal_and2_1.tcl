@@ -27,7 +27,6 @@ set bridge_bottom 0.73
 set bridge_top 0.88
 set pad_y 1.16
 set pin_y 1.24
-set rail_pin_y 1.61
 set jog_bottom 0.735
 set reset_bar_bottom 1.535
 set reset_bar_top 1.685
@@ -39,36 +38,39 @@ set a_bar_bottom 2.245
 set a_bar_top 2.395
 set a_n_bottom 2.295
 set a_n_top 2.465
-# Met1 tracks: inner nodes and m3 low, the rails and VPC above the pads
+# Met1 tracks: inner nodes and m3 low, the pins in the pad row, the rails
+# and VPC above it. Met1 in the pad row is kept to the cell's ends.
 set node_track 0.495
 set pair_track 0.82
-set low_rail_track 1.19
-set high_rail_track 1.52
-set vpc_track 1.90
+set band_via 1.19
+set low_rail_track 1.55
+set high_rail_track 1.89
+set vpc_track 2.225
 set vpc_contact_via 1.85
 
 # TUNING
-# m3 runs on over m1 to the strip's left end, screening m1 from Y_N; the reach
-# is set from the extracted balance.
-set m3_reach 3.2
+# VPC's pair track runs on over m1 to this x, so that the m1 node loads VPC
+# when A is high and B low as the other inner nodes do; set from the
+# extracted balance
+set vpc_left_end 0.33
 # The B_N pad's poly runs on to the right by this much, so that B_N loads its
 # driver as B does.
 set b_n_poly 0.4
-# A_N's right riser stands this far left of its gate, as far from Y_N's riser as
-# Y's crossing allows, and its left riser jogs over the A column, away from VPC.
+# A_N's right riser stands this far left of its gate, away from Y_N's riser,
+# and its left riser jogs over the A column, away from VPC.
 set a_n_right_shift 0.15
 set a_n_jog 1.66
 set a_n_left_end 0.42
-# A VPWR shield over the A_N bar keeps A_N off VPC
-set shield_left 0.8
-set shield_right 6.9
-set shield_bottom 2.155
+# VPC leaves the left pMOS on a column clear of A_N's pin
+set vpc_column 1.24
+# Y_N's via beside the left latch pad, clear of that column
+set latch_via [expr {$vpc_column + 0.325}]
 
 # Pad positions off their gates
 set a_pad [expr {$g(1) - 0.105}]
 set a_n_pad [expr {$g(2) - 0.04}]
-set latch_pad [expr {$g(3) + 0.03}]
-set y_riser [expr {$r(3) + 0.1}]
+set latch_pad [expr {$g(3) + 0.1}]
+set y_riser [expr {$latch_via + 0.34}]
 set b_pad [expr {$g(7) + 0.21}]
 set b_n_pad [expr {$b_pad + 0.48}]
 set a_right_leg [expr {$g(15) + 0.235}]
@@ -107,8 +109,8 @@ foreach gate {3 14} x [list $left_pmos $right_pmos] {
     minrail::rect poly [expr {min($g($gate), $x) - 0.075}] 1.2 [expr {max($g($gate), $x) + 0.075}] [expr {$pmos_bottom - 0.13}]
 }
 minrail::poly_contact $latch_pad $pad_y x
-# The left latch pad's li1 reaches up over Y_N's via
-minrail::rect locali [expr {$latch_pad - 0.085}] $pad_y [expr {$latch_pad + 0.085}] [expr {$low_rail_track + 0.1}]
+# The left latch pad's li1 reaches right under Y_N's via
+minrail::rect locali $latch_pad 1.075 [expr {$latch_via + 0.085}] [expr {$band_via + 0.085}]
 minrail::poly_contact $g(14) $pad_y x
 # B pair and B_N pair, each joined below the pads over its VPC contact
 foreach {left right} {6 7 8 9} {
@@ -160,7 +162,6 @@ minrail::m1 $r(6) $node_track $r(8) $node_track
 minrail::m1 $r(9) $node_track $r(15) $node_track
 minrail::rect metal1 $r(9) 0.38 $r(15) $node_track
 minrail::m1 $r(7) $pair_track $r(11) $pair_track
-minrail::m1 [expr {$r(7) - $m3_reach}] $pair_track $r(7) $pair_track
 
 # pMOS CONTACTS
 # Outer contacts are VPC, inner ones the rails
@@ -171,40 +172,47 @@ foreach x [list $left_pmos $right_pmos] {
 }
 
 # VPC
-# A riser from the nMOS column and a met1 strap between the two rails and A
-minrail::rect locali [expr {$r(6) - 0.085}] 0.445 [expr {$r(6) + 0.085}] [expr {$vpc_track + 0.085}]
-minrail::via $r(6) $vpc_track
-foreach x [list [expr {$left_pmos - 0.215}] [expr {$right_pmos + 0.215}]] {
-    minrail::via $x $vpc_contact_via
-    minrail::m1 $x $vpc_contact_via $x $vpc_track
-}
-minrail::m1 [expr {$left_pmos - 0.215}] $vpc_track [expr {$right_pmos + 0.215}] $vpc_track
+# From the nMOS column on the pair track to the left pMOS, up a column at the
+# strip's left end to the track above the rails, and down the right pMOS on li1
+set right_vpc [expr {$right_pmos + 0.215}]
+minrail::rect locali [expr {$r(6) - 0.085}] 0.445 [expr {$r(6) + 0.085}] [expr {$pin_y + 0.165}]
+minrail::m1 $r(6) $node_track $r(6) $pair_track $vpc_column $pair_track $vpc_column $vpc_track $right_vpc $vpc_track
+minrail::m1 $vpc_column $pair_track $vpc_left_end $pair_track
+minrail::via $vpc_column $vpc_contact_via
+minrail::rect locali [expr {$right_vpc - 0.085}] $pmos_li_bottom [expr {$right_vpc + 0.085}] [expr {$vpc_track + 0.085}]
+minrail::via $right_vpc $vpc_track
 
 # RAILS
-# The rails swap tracks once, so that each runs about half its length next to VPC:
-# Y high on the left and low on the right, Y_N the mirror. Y crosses under Y_N on li1.
-set y_down [expr {$b_pad + 0.92}]
-set y_n_up [expr {$y_down + 0.355}]
-set y_up [expr {$y_n_up + 0.355}]
-set y_pin $y_down
+# Y runs high on the left and low on the right, Y_N the mirror, so that each
+# runs about half its length next to VPC. Y crosses under Y_N on li1 and
+# drops into its pin; Y_N's pin rises to its high track one site right. The
+# crossing sits where the two rails share the high track about equally.
+set y_pin [expr {$b_pad + 0.92}]
 set y_n_pin [expr {$y_pin + 0.46}]
-# Y up a riser beside r3 into the pMOS drain, then high, down under Y_N and low onto the right latch pad
-minrail::rect locali [expr {$y_riser - 0.085}] $jog_bottom [expr {$y_riser + 0.085}] $pmos_li_top
+set y_down [expr {$y_pin - 0.71}]
+set y_n_up [expr {$y_pin - 0.355}]
+# Y up a riser beside r3 into the pMOS drain, then high
+minrail::rect locali [expr {$r(3) - 0.085}] $jog_bottom [expr {$y_riser + 0.085}] 0.905
+minrail::rect locali [expr {$y_riser - 0.085}] $jog_bottom [expr {$y_riser + 0.085}] [expr {$high_rail_track + 0.085}]
+minrail::rect locali [expr {$left_pmos + 0.13}] $pmos_li_bottom [expr {$y_riser + 0.085}] $pmos_li_top
 minrail::via $y_riser $high_rail_track
 minrail::m1 $y_riser $high_rail_track $y_down $high_rail_track
 minrail::via $y_down $high_rail_track
-minrail::li $y_down $high_rail_track $y_down $low_rail_track $y_up $low_rail_track
-minrail::via $y_up $low_rail_track
-minrail::m1 $y_up $low_rail_track $g(14) $low_rail_track
-minrail::rect locali [expr {$g(14) - 0.085}] $pad_y [expr {$g(14) + 0.085}] [expr {$low_rail_track + 0.085}]
-minrail::via $g(14) $low_rail_track
-# Y_N low from the left latch pad, up over Y and high into a riser over the right
-# reset gate, which joins its pMOS drain
-minrail::via $latch_pad $low_rail_track
-minrail::m1 $latch_pad $low_rail_track $y_n_up $low_rail_track $y_n_up $high_rail_track $g(13) $high_rail_track
+minrail::li $y_down $high_rail_track $y_pin $high_rail_track
+minrail::rect locali [expr {$y_pin - 0.085}] [expr {$pin_y - 0.165}] [expr {$y_pin + 0.085}] [expr {$high_rail_track + 0.085}]
+minrail::via $y_pin $low_rail_track
+minrail::m1 $y_pin $low_rail_track $g(14) $low_rail_track $g(14) $band_via
+minrail::rect locali [expr {$g(14) - 0.085}] $pad_y [expr {$g(14) + 0.085}] [expr {$band_via + 0.085}]
+minrail::via $g(14) $band_via
+# Y_N from beside the left latch pad, low, up before Y's pin and high into a
+# riser over the right reset gate, which joins its pMOS drain
+minrail::via $latch_via $band_via y
+minrail::m1 $latch_via $band_via $latch_via $low_rail_track $y_n_up $low_rail_track $y_n_up $high_rail_track $g(13) $high_rail_track
 minrail::via $g(13) $high_rail_track
-minrail::rect locali [expr {$g(13) - 0.085}] $jog_bottom [expr {$g(13) + 0.085}] $pmos_li_top
+minrail::rect locali [expr {$g(13) - 0.085}] $jog_bottom [expr {$g(13) + 0.085}] [expr {$high_rail_track + 0.085}]
 minrail::rect locali $g(13) $pmos_li_bottom [expr {$right_pmos - 0.13}] $pmos_li_top
+minrail::rect locali [expr {$y_n_pin - 0.085}] [expr {$pin_y - 0.165}] [expr {$y_n_pin + 0.085}] [expr {$high_rail_track + 0.085}]
+minrail::via $y_n_pin $high_rail_track
 
 # A_N
 # A li1 bar at the top, on a riser from each pad
@@ -216,14 +224,7 @@ minrail::rect locali [expr {$a_n_left_riser - 0.085}] $pad_y [expr {$a_n_left_ri
 minrail::li $a_n_left_riser $a_n_jog $a_n_left_end $a_n_jog $a_n_left_end [expr {$a_n_top - 0.085}]
 minrail::rect locali [expr {min($a_n_left_riser, $a_n_left_end) - 0.085}] $a_n_bottom [expr {$a_n_right_riser + 0.085}] $a_n_top
 
-# VPWR SHIELD
-minrail::rect metal1 $shield_left $shield_bottom $shield_right 2.48
-
 # PINS
-minrail::li $y_pin $high_rail_track $y_pin [expr {$rail_pin_y + 0.08}]
-minrail::li $y_n_pin [expr {$rail_pin_y - 0.08}] $y_n_pin [expr {$rail_pin_y + 0.08}]
-# Its via sits high in the pin, clear of Y's via below
-minrail::via $y_n_pin [expr {$high_rail_track + 0.04}]
 foreach x [list $a_pad [expr {$a_pad + 0.46}] $b_pad [expr {$b_pad + 0.46}] $g(5)] {
     minrail::li $x 1.16 $x 1.32
 }
@@ -232,4 +233,4 @@ minrail::pair_pins B $b_pad $pin_y input
 minrail::pin VPC locali [expr {$r(6) - 0.085}] [expr {$pin_y - 0.165}] [expr {$r(6) + 0.085}] [expr {$pin_y + 0.165}] input
 minrail::pin VPC_B locali [expr {$g(5) - 0.085}] [expr {$pin_y - 0.165}] [expr {$g(5) + 0.085}] [expr {$pin_y + 0.165}] input
 minrail::power_pins
-minrail::pair_pins Y $y_pin $rail_pin_y output
+minrail::pair_pins Y $y_pin $pin_y output
