@@ -49,10 +49,12 @@ set vpc_track 2.225
 set vpc_contact_via 1.85
 
 # TUNING
-# VPC's pair track runs on over m1 to this x, so that the m1 node loads VPC
-# when A is high and B low as the other inner nodes do; set from the
-# extracted balance
+# VPC's pair track runs on over m1 to this x, and m1's strap is widened up
+# towards it. Their coupling is charged only when A is high and B low, the
+# evaluation that is otherwise the lightest. Both are set from the extracted
+# balance.
 set vpc_left_end 0.33
+set m1_strap_top 0.61
 # The B_N pad's poly runs on to the right by this much, so that B_N loads its
 # driver as B does.
 set b_n_poly 0.4
@@ -158,6 +160,7 @@ foreach i {2 4 10 13} {
 # VPC's right contact rises over the B_N bridge as the left one does over the B bridge
 minrail::rect locali [expr {$r(8) - 0.085}] 0.445 [expr {$r(8) + 0.085}] 0.825
 minrail::m1 $r(0) $node_track $r(5) $node_track
+minrail::rect metal1 $r(0) $node_track $r(5) $m1_strap_top
 minrail::m1 $r(6) $node_track $r(8) $node_track
 minrail::m1 $r(9) $node_track $r(15) $node_track
 minrail::rect metal1 $r(9) 0.38 $r(15) $node_track
