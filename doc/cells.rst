@@ -227,12 +227,18 @@ The AND2 is the architecture note's pair tree: the latch, eight tree devices and
 
 Each of the seven nMOS nets has three or more terminals, so every diffusion region is contacted. The strip then needs 15 x 0.15 + 16 x 0.17 + 30 x 0.055 + 2 x 0.04 = 6.70 um of diffusion and 0.135 um to each cell edge, 6.97 um in all, which 15 sites (6.90 um) cannot hold. We drew the cell at 16 sites, two over its budget, and the goal stands on the pending list with this arithmetic.
 
-- A gates the two end devices and runs as one poly bar across the top of the cell, on legs at both ends. A_N gates the second and the twelfth device and runs on a li1 bar over A's poly bar, with one li1 riser from each pad. A VPWR met1 shield covers the two bars.
+- A gates the two end devices and runs as one poly bar across the top of the cell, on legs at both ends. A_N gates the second and the twelfth device and runs on a li1 bar over A's poly bar, with one li1 riser from each pad.
 - B and B_N each gate the two devices beside one VPC contact, joined by a poly bridge below the pads.
 - The five reset gates form one poly comb above the pads. The comb is contacted on one leg, where the VPC_B pin sits.
 - The two pMOS sit low in the nwell, under the A bar. Each latch gate runs on from the strip through its pMOS.
-- Each rail joins its two nMOS contacts on li1 over a ground contact. The rails are twisted once on met1: Y runs on the high track on the left and on the low track on the right, and Y_N the other way. Y crosses under Y_N on li1 in the middle, where the Y pin pair sits.
-- m3 runs on met1 over m1 to the left end of the strip, which screens m1 from Y_N.
+- Each rail joins its two nMOS contacts on li1 over a ground contact.
+
+All eight signal pins sit in one row at the height of the pads. The router reaches a pin only through an mcon on the pin box and the kit's met1 pad around it, 0.14 um from every other met1 shape of the LEF (tests/pin_access_test.tcl). The cell therefore keeps its own met1 out of that row, except at its two ends, where no pin sits:
+
+- m1, m2 and VPC's two nMOS contacts run on the low met1 track (0.495 um) and m3 on the pair track (0.82 um), below the pin row.
+- VPC leaves its nMOS contacts on the pair track, which runs on over m1 to the strip's left end. It rises on a met1 column at x = 1.24 um, between A_N's pin and Y_N's latch via, through the left pMOS source to a track at 2.225 um over the A and A_N bars, and it reaches the right pMOS source on li1.
+- The rails run on two tracks above the pin row, at 1.55 and 1.89 um. Y_N leaves its left latch pad by a via beside the VPC column and runs low, and Y leaves its pMOS drain high. Left of the output pins, Y drops from the high track on li1, passes under Y_N's step up to the high track, takes a via to the low track and ends in its pin. Y_N's pin rises on li1 to its high track one site to the right. Each rail thus runs about half its length next to VPC.
+- At the right end Y comes down into the pad row to the right latch pad, and Y_N takes the riser over the right reset gate to its pMOS drain.
 
 .. list-table::
    :header-rows: 1
@@ -254,11 +260,59 @@ Each of the seven nMOS nets has three or more terminals, so every diffusion regi
      - 1.24
    * - Y, Y_N
      - 4.37, 4.83
-     - 1.61
+     - 1.24
 
-B and Y sit on the hd li1 tracks. A sits on its own pad, off the track, because the strip leaves no room for a pad at 0.23 or 0.69 um.
+B and Y sit on the hd li1 tracks. A sits on its own pad, off the track, because the strip leaves no room for a pad at 0.23 or 0.69 um. tests/pin_access_test.tcl passes the AND2 on commit eba9b74. The tightest pins are Y and B. Y's cut must sit 1.16 to 1.18 um high, clear of m3 on the pair track below and of Y's own via on the low track above. B's must sit 1.19 to 1.225 um high, clear of m3's via and of Y_N's low track. These heights are from a one-off run of the test's places procedure on the LEF of that commit.
 
-A cycle draws the charge of the rail it raises and of that rail's coupling to the nodes that stay low. Each input rail that falls before the next cycle adds the charge of its coupling to VPC and to the high rail. We therefore matched the two rails' loads (2.18 and 2.17 fF of parasitic capacitance in the extracted netlist) and kept A_N off VPC and Y_N as far as the strip allows. The reach of m3, the places of A_N's risers, the B_N pad's poly and the shield were set from the extracted balance and the pin capacitances, and the generator says so where they are set. The spread that is left comes from A_N, which passes Y_N's latch pad on the left and Y_N's riser on the right and couples to Y_N by 0.18 fF, while A comes near Y_N only at its last gate (0.04 fF). So the cycle with A high and B low, which raises Y_N while A falls, draws the least. One-off ngspice runs of the extracted netlist at tt, with the other inputs low, give pin capacitances (charge over the 1.8 V swing) of 2.86 fF on A and 2.91 fF on A_N, 1.50 fF on B and 1.48 fF on B_N.
+A cycle draws the charge of the rail it raises and of that rail's coupling to the nodes that stay low. Each input rail that falls before the next cycle adds the charge of its coupling to VPC and to the high rail. We put VPC's track above both rails and twisted the rails once, where the two share the high track about equally, so that each runs beside VPC for about half its length. The places of A_N's risers and the B_N pad's poly are kept from the former drawing, where they were set from the extracted balance and the pin loads.
+
+The spread that is left comes from the input pair. In the extracted netlist of commit eba9b74, A_N couples 0.205 fF to Y_N, 0.159 fF to Y and 0.181 fF to VPC, while A couples 0.042, 0.086 and 0.059 fF. A_N's li1 bar lies under the VPC track, its right riser crosses both rail tracks, and its left pad lies beside Y_N's latch pad and above Y's li1 between its two contacts. A's poly bar runs in the psdm band, where licon.9 allows no poly contact, so A reaches li1 only at the two ends of the strip, away from the rails and the VPC track. The cycles with A_N high therefore draw more, and the cycle with A high and B low, which raises Y_N, draws the least. VPC's pair track runs over m1 and m1's strap is widened towards it, because their coupling is charged in full only in that cycle, when m1 stays low with Y. Both were set from the extracted balance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vector a b
+     - tt charge (fC)
+     - ss charge (fC)
+   * - 0 0
+     - 30.147
+     - 26.997
+   * - 0 1
+     - 29.983
+     - 26.840
+   * - 1 0
+     - 29.667
+     - 26.578
+   * - 1 1
+     - 30.028
+     - 26.921
+
+These are the charges per cycle of the bench of tests/extracted_balance.tcl after ``make all`` on commit eba9b74, printed for each vector by a one-off script that runs the test's procedures. The test's own figures are the largest and smallest of them. The spread is 1.602% at tt and 1.561% at ss, against 1.227% and 1.354% for the former drawing, whose rails and VPC crossed the pin row (``make test`` on commit 2e3b65a).
+
+The spread stays above our aim of 0.5%. The mirror-node tree of the tree study (18 devices, 0.08% at tt and 0.12% at ss on the schematic) puts a reset device in series with the A_N device on Y, through a node that needs no contact. That adds a gate and a gap, 0.15 + 0.21 um, to the strip: 7.06 um of diffusion and 7.33 um with the clearance to both edges, against the 7.36 um of 16 sites. The present strip spends 0.32 um beyond its least pitches on the room its pads and risers need, so the mirror-node tree does not fit in 16 sites without a new floor plan.
+
+tests/pin_loads_test.tcl gives the loads below after ``make all`` on commit eba9b74, as charge over the swing of each input rail, with VPC low, VPC_B high and the other inputs low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - tt (fF)
+     - ss (fF)
+   * - A
+     - 2.876
+     - 2.829
+   * - A_N
+     - 2.934
+     - 2.887
+   * - B
+     - 1.497
+     - 1.450
+   * - B_N
+     - 1.475
+     - 1.429
+
+A and A_N differ by 1.98% at tt and 2.02% at ss, B and B_N by 1.43% and 1.47%, inside the test's 5%.
 
 VPC driver
 ~~~~~~~~~~
@@ -294,7 +348,7 @@ VPC rises only once A is high and VPC_B has fallen, and VPC_B rises only once A 
 Balance
 -------
 
-Two own tests drive the PFAL gates in the RSPAL order over every ordered pair of input vectors, with ideal non-overlapping VPC and VPC_B and 2 fF on each rail. They count the charge that enters VPC and VPC_B while each rises or is high. tests/schematic_reset.tcl runs the schematic netlists and a copy without the rail reset devices, and tests/extracted_balance.tcl runs the netlists that `signoff extract` writes from the layouts. The BUF and XOR2 figures below are from `make test` on commit 29f3237 and the AND2's from `make test` on commit 2e3b65a, whose layouts are those described here.
+Two own tests drive the PFAL gates in the RSPAL order over every ordered pair of input vectors, with ideal non-overlapping VPC and VPC_B and 2 fF on each rail. They count the charge that enters VPC and VPC_B while each rises or is high. tests/schematic_reset.tcl runs the schematic netlists and a copy without the rail reset devices, and tests/extracted_balance.tcl runs the netlists that `signoff extract` writes from the layouts. The BUF and XOR2 figures below are from `make test` on commit 29f3237, whose layouts are those described here. The AND2's schematic figures are from `make test` on commit 2e3b65a, whose schematic is the one described here, and its extracted figures from ``tclsh tests/extracted_balance.tcl`` after ``make all`` on commit eba9b74.
 
 .. list-table::
    :header-rows: 1
@@ -337,9 +391,9 @@ Two own tests drive the PFAL gates in the RSPAL order over every ordered pair of
      - 0.473%
    * - minrail_pfal_and2_1
      - extracted
-     - 29.064 to 29.424
-     - 1.227%
-     - 26.007 to 26.363
-     - 1.354%
+     - 29.667 to 30.147
+     - 1.602%
+     - 26.578 to 26.997
+     - 1.561%
 
 The schematic netlists carry no junction capacitance, which is why the extracted gates draw more. The AND2's extracted spread stays above our aim of 0.5% for the reason given in its section. The bound of the specification is 2.0%, and the balance bench that signs it off, with VPC and VPC_B from the extracted driver, is not built yet.
