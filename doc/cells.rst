@@ -380,7 +380,7 @@ VPC rises only once A is high and VPC_B has fallen, and VPC_B rises only once A 
 Balance
 -------
 
-Two own tests drive the PFAL gates in the RSPAL order over every ordered pair of input vectors, with ideal non-overlapping VPC and VPC_B and 2 fF on each rail. They count the charge that enters VPC and VPC_B while each rises or is high. tests/schematic_reset.tcl runs the schematic netlists and a copy without the rail reset devices, and tests/extracted_balance.tcl runs the netlists that `signoff extract` writes from the layouts. The BUF and XOR2 figures below are from `make test` on commit 29f3237, whose layouts are those described here. The AND2's schematic figures are from `make test` on commit 2e3b65a, whose schematic is the one described here, and its extracted figures from ``tclsh tests/extracted_balance.tcl`` after ``make all`` on commit eba9b74.
+Two own tests drive the PFAL gates in the RSPAL order over every ordered pair of input vectors, with ideal non-overlapping VPC and VPC_B and 2 fF on each rail. They count the charge that enters VPC and VPC_B while each rises or is high. tests/schematic_reset.tcl runs the schematic netlists and a copy without the rail reset devices, and tests/extracted_balance.tcl runs the netlists that `signoff extract` writes from the layouts. The figures below are from ``make test`` on commit e9dbedb, whose layouts are those described here.
 
 .. list-table::
    :header-rows: 1
@@ -399,10 +399,10 @@ Two own tests drive the PFAL gates in the RSPAL order over every ordered pair of
      - 0.000%
    * - minrail_pfal_buf_1
      - extracted
-     - 18.457
-     - 0.001%
-     - 16.780 to 16.784
-     - 0.024%
+     - 19.464 to 19.465
+     - 0.003%
+     - 17.549
+     - 0.002%
    * - minrail_pfal_xor2_1
      - schematic
      - 13.777
@@ -411,10 +411,10 @@ Two own tests drive the PFAL gates in the RSPAL order over every ordered pair of
      - 0.000%
    * - minrail_pfal_xor2_1
      - extracted
-     - 24.360 to 24.383
-     - 0.096%
-     - 21.928 to 21.952
-     - 0.111%
+     - 24.542 to 24.603
+     - 0.245%
+     - 22.082 to 22.149
+     - 0.304%
    * - minrail_pfal_and2_1
      - schematic
      - 16.617 to 16.673

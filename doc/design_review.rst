@@ -91,7 +91,7 @@ Findings
      - Pins mirrored about the centre line sit at a different offset for each pair, so a plain route from an outer pair to an inner pair differs in length by about 2.3 um (0.21 fF), and a left-right flip by the placer crosses the pair.
      - high
      - The two pins of every pair sit side by side on li1 at one height, the complement one track (0.46 um) to the right of the true rail, in every PFAL cell. Their LEF allows flips about the x axis only.
-     - BUF and XOR2 are redrawn and AND2 is drawn to the rule with ``minrail::pair_pins`` (tech/template.tcl), and their LEF pins are the labelled boxes alone. tests/pair_pins_test.tcl reads every PFAL LEF and fails a pair that differs in height, size, offset or order, and a cell whose symmetry is not X. The rail-pair report of the routed block is not built yet (pending row ``project:block_flow``).
+     - BUF and XOR2 are redrawn and AND2 is drawn to the rule with ``minrail::pair_pins`` (tech/template.tcl), and their LEF pins are the labelled boxes alone. tests/pair_pins_test.tcl reads every PFAL LEF and fails a pair that differs in height, size, offset or order, and a cell whose symmetry is not X. tests/pin_access_test.tcl fails a signal pin on which no mcon with the kit's met1 pad keeps 0.14 um from the cell's other met1, and a pair whose two pins cannot take their vias at the same place. The rail-pair report of the routed block is not built yet (pending row ``project:block_flow``).
    * - R16
      - A report of total capacitance per rail gets coupling wrong. Coupling from Y to its own level's VPC is charged when Y_N evaluates, and two nested pairs of one level draw charge that depends on both gates' data.
      - high
