@@ -32,7 +32,7 @@ The checker fails a tree when any of these differ between codewords.
 
 It also fails a tree whose two rails of an input pair gate different numbers of devices, a codeword that reaches no rail, both rails, VGND or another port, and a rail that differs from the function given on the command line. A missing netlist or subcircuit, an unreadable line, an unknown model, a device with m or nf other than 1, a gate on an inner node and an unknown name in the function stop it with a non-zero exit. It prints the inner nodes left on the low rail (reached from the low rail through on devices and not charged) and does not judge them, as finding R18 of the design review asks.
 
-tests/tree_check_test.tcl holds its cases. The BUF, XOR2 and AND2 schematics pass, with the AND2 rows compared to a hand count. The rejected trees fail for the reasons given below. One extra terminal at a single codeword fails both when that codeword is first in the checker's order and when it is last.
+tests/tree_check_test.tcl holds its cases. The BUF, XOR2 and AND2 schematics pass, with the AND2 rows compared with counts worked out from its schematic. The rejected trees fail for the reasons given below. One extra terminal at a single codeword fails both when that codeword is first in the checker's order and when it is last.
 
 Candidates
 ----------

@@ -41,10 +41,10 @@ expect "BUF schematic passes" build/spice/minrail_pfal_buf_1.spice minrail_pfal_
     {{^0    Y_N       0          6   3       1  -} {^1    Y         0          6   3       1  -}}
 expect "XOR2 schematic passes" build/spice/minrail_pfal_xor2_1.spice minrail_pfal_xor2_1 "a ^ b" 0 {}
 
-# Hand count of the pair tree at a=1 b=1: m1, m3 and Y charged; 3 terminals
+# The pair tree at a=1 b=1, counted from its schematic: m1, m3 and Y charged; 3 terminals
 # on m1, 4 on m3, 7 on Y; on are both B devices, A to Y, the pMOS on Y and
 # the nMOS gated by Y; m2 is left on Y_N through A.
-expect "AND2 schematic passes, counts as by hand" build/spice/$and2.spice $and2 "a & b" 0 {} {
+expect "AND2 schematic passes with the pair tree's counts" build/spice/$and2.spice $and2 "a & b" 0 {} {
     {^0   0    Y_N       2         14   5       2  m2 m3             0 \(-\)$}
     {^0   1    Y_N       2         14   5       2  m1 m3             0 \(-\)$}
     {^1   0    Y_N       2         14   5       2  m2 m3             1 \(m1\)$}
