@@ -10,7 +10,7 @@ set xor2 cells/minrail_pfal_xor2_1/minrail_pfal_xor2_1.v
 set driver cells/minrail_vpcdrv_2/minrail_vpcdrv_2.v
 
 # CASES
-# name, model, testbench, defines, expected outcome and, where given, its detail
+# name, models, testbench, defines, expected outcome and, where given, its detail
 
 set simulations [list \
     [list pfal_buf_1 $buf tests/cases/verilog_pfal_buf_1_tb.v {} pass] \
@@ -21,6 +21,7 @@ set simulations [list \
     [list pfal_xor2_1_power_pins $xor2 tests/cases/verilog_pfal_xor2_1_tb.v USE_POWER_PINS pass] \
     [list vpcdrv_2 $driver tests/cases/verilog_vpcdrv_2_tb.v {} pass] \
     [list vpcdrv_2_power_pins $driver tests/cases/verilog_vpcdrv_2_tb.v USE_POWER_PINS pass] \
+    [list rspal_pipeline [list $buf $and2 $xor2 $driver] tests/cases/verilog_rspal_pipeline_tb.v {} pass] \
     [list garbled_expectation $buf tests/cases/verilog_garbled_expectation_tb.v {} \
          {rows_failed {1 of 4 rows failed: fall with spacer}}] \
     [list no_rows $buf tests/cases/verilog_no_rows_tb.v {} no_rows] \
@@ -99,12 +100,12 @@ proc judge_rows {text} {
     return [list pass "$rows rows"]
 }
 
-proc simulate {root run name model testbench defines} {
+proc simulate {root run name models testbench defines} {
     set missing [missing_tools {iverilog vvp}]
     if {$missing ne ""} {
         return [list no_tool "not on the path: $missing"]
     }
-    foreach file [list $model $testbench] {
+    foreach file [list {*}$models $testbench] {
         if {![file isfile [file join $root $file]]} {
             return [list missing "no file $file"]
         }
@@ -116,8 +117,11 @@ proc simulate {root run name model testbench defines} {
     set compiled [file join $run $name.vvp]
     set log [file join $run $name.log]
 
-    set compile [list iverilog -g2012 -Wall {*}$flags -o $compiled \
-                     [file join $root $model] [file join $root $testbench]]
+    set sources {}
+    foreach file [list {*}$models $testbench] {
+        lappend sources [file join $root $file]
+    }
+    set compile [list iverilog -g2012 -Wall {*}$flags -o $compiled {*}$sources]
     lassign [run_command $compile] status output
     write_log $log "$compile\n$output\n"
     if {$status != 0} {
@@ -177,8 +181,8 @@ proc report_outcome {name outcome expected} {
 }
 
 foreach case $simulations {
-    lassign $case name model testbench defines expected
-    report_outcome $name [simulate $root $run $name $model $testbench $defines] $expected
+    lassign $case name models testbench defines expected
+    report_outcome $name [simulate $root $run $name $models $testbench $defines] $expected
 }
 
 foreach case $reads {
