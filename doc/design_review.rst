@@ -65,13 +65,13 @@ Findings
    * - R10
      - VPC rises with A at the spacer and the latch resolves on the lighter rail. A then moves to a codeword that disagrees, and VPC falls. The old table gave both rails 0, but the rail that no tree drives stays near 0.79 V, so the ``signoff`` logic check would fail a good cell.
      - high
-     - The statetable and the Verilog model state a rail only from a clean start. The rise gives the function only from both rails at 0, the fall gives 0 only with the codeword that was evaluated, and every other case is X until VPC_B clears the rails.
-     - tests/verilog_models.tcl checks the Verilog models of BUF, XOR2 and AND2 against this table row by row, X cases included. The ``signoff`` logic check compares those models with the extracted transistors at tt and ss and passes for all three gates. tests/schematic_reset.tcl shows that VPC_B clears every rail and inner node after a fall with the spacer applied. The statetable waits for the Liberty files (pending row ``project:characteriser``).
+     - The statetable and the Verilog model state a rail only after a clean evaluation. The rise gives the function only from both rails at 0 with no residue left. The fall gives both rails 0 when each input pair holds the evaluated codeword or has returned to the spacer, which is the RSPAL order, and X after an opposite codeword or an X. A fall with a pair at the spacer leaves a residue in the transistors, which keep part of the high rail until VPC_B rises. The model gives 0 from the fall all the same, so that the next level sees the spacer during the driver's lag, and it gives X at the next rise unless VPC_B has risen in between.
+     - tests/verilog_models.tcl checks the Verilog models of BUF, XOR2 and AND2 against this table row by row, X cases included. It also runs a three-level RSPAL pipeline of the models (two BUF, then XOR2 and AND2, then two BUF), each level on its own driver model whose VPC_B rises 1, 70 or 200 ps after VPC falls. Both rails of every level must be 0 halfway through that lag, and all 17 tokens must leave the last level right. The ``signoff`` logic check compares the models with the extracted transistors at tt and ss on our own RSPAL sequence in signoff/minrail.toml and passes for all three gates. The step at which VPC falls with a pair at the spacer is not compared, because there the model gives 0 while the transistors hold the residue. The VPC_B step after it is compared. tests/schematic_reset.tcl shows that VPC_B clears every rail and inner node after a fall with the spacer applied. The statetable waits for the Liberty files (pending row ``project:characteriser``).
    * - R11
      - The sign-off manual says that inputs stay monotonic while ``precharge`` is false. The ``signoff`` logic check might then never move a pair to the spacer during evaluation, and the second removed-reset entry would be caught only by chance.
      - medium
      - The report.json of the first characterised cell shows whether the tour takes that move. If it does not, ``precharge`` is dropped and the tour checked again. If the order is still not walked, the ``logic`` fault entry becomes a listed miss.
-     - Settled from the ``signoff`` logic check before characterisation, since that check runs from the Verilog models. With ``precharge = "!VPC"`` report.json gave 86 steps compared for the BUF and 169 for the XOR2, and the tour written beside it (models/CELL/CORNER/bench.v) never changed an input while VPC was high. We dropped ``precharge`` from every PFAL cell. The tour then moved a pair while VPC was high 22 times for the BUF and 70 times for the XOR2, including moves from a codeword to the spacer, and the clean cells still passed (76 and 121 steps compared). The fault entry ``remove_xor2_y_reset`` (the XOR2's Y reset device removed from schematic and layout) is caught by logic at tt, where report.json gives Y at 0.824 V after VPC_B rose against a model value of 0, so it is not a listed miss.
+     - Settled from the ``signoff`` logic check before characterisation, since that check runs from the Verilog models. With ``precharge = "!VPC"`` the check's own tour never changed an input while VPC was high, so we dropped ``precharge`` from every PFAL cell. The check now runs the PFAL cells on our own RSPAL sequence (see R10), which moves every pair to the spacer while VPC is high in each token. The fault entry ``remove_xor2_y_reset`` (the XOR2's Y reset device removed from schematic and layout) is caught by logic at tt and ss, with 11 of 128 steps differing at each. report.json names the first, at which VPC_B first rises and Y stays at 0.414 V at tt. The others follow a fall with the spacer, where Y stays near 0.84 V at tt after VPC_B rose, as we read from the check's waveform file in the fault's run folder. It is not a listed miss.
    * - R12
      - Moving a VPC_B edge closer to VPC's changes no rail, so a setup or hold on VPC_B could never be disturbed 30% short of its value in ``signoff`` arcs. OpenSTA would check it only against a clock, and the block has none.
      - medium

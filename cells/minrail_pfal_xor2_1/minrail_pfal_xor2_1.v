@@ -44,6 +44,9 @@ module minrail_pfal_xor2_1 (
     reg rail;
     reg rail_n;
     reg vpc_before;
+    // Set when VPC fell with a pair at the spacer. The transistors then keep part
+    // of the high rail until VPC_B rises, so the next rise needs VPC_B first.
+    reg residue;
     reg evaluated_a;
     reg evaluated_b;
 
@@ -72,8 +75,10 @@ module minrail_pfal_xor2_1 (
         // Unpowered, the latch loses its state until VPC_B clears it
         if (VPWR !== 1'b1 || VGND !== 1'b0)
             {rail, rail_n} = 2'bxx;
-        else if (VPC === 1'b0 && VPC_B === 1'b1)
+        else if (VPC === 1'b0 && VPC_B === 1'b1) begin
             {rail, rail_n} = 2'b00;
+            residue = 1'b0;
+        end
         else if (VPC_B !== 1'b0)
             {rail, rail_n} = 2'bxx;
         else if (vpc_before === 1'b0 && VPC === 1'b0) begin
@@ -81,7 +86,8 @@ module minrail_pfal_xor2_1 (
                 {rail, rail_n} = 2'bxx;
         end
         else if (vpc_before === 1'b0 && VPC === 1'b1) begin
-            if (rails_clear(rail, rail_n) && codeword(A, A_N) && codeword(B, B_N)) begin
+            if (rails_clear(rail, rail_n) && residue === 1'b0
+                    && codeword(A, A_N) && codeword(B, B_N)) begin
                 evaluated_a = A;
                 evaluated_b = B;
                 {rail, rail_n} = {A ^ B, !(A ^ B)};
@@ -94,10 +100,12 @@ module minrail_pfal_xor2_1 (
                 {rail, rail_n} = 2'bxx;
         end
         else if (vpc_before === 1'b1 && VPC === 1'b0) begin
-            // Only the evaluated tree can carry the high rail down with VPC
-            if (codeword(rail, rail_n) && codeword(A, A_N) && A === evaluated_a
-                    && codeword(B, B_N) && B === evaluated_b)
+            // A clean evaluation reads 0 from the fall, with the codeword or the spacer applied
+            if (codeword(rail, rail_n)
+                    && kept(A, A_N, evaluated_a) && kept(B, B_N, evaluated_b)) begin
                 {rail, rail_n} = 2'b00;
+                residue = !(codeword(A, A_N) && codeword(B, B_N));
+            end
             else
                 {rail, rail_n} = 2'bxx;
         end

@@ -36,8 +36,8 @@ module verilog_garbled_expectation_tb;
         {a, a_n} = 2'b00;
         #1 rails("spacer holds", 1'b1, 1'b0);
         vpc = 1'b0;
-        // Deliberately wrong: a fall with the spacer leaves X, not a clean 0
-        #1 rails("fall with spacer", 1'b0, 1'b0);
+        // Deliberately wrong: a fall with the spacer clears the rails, it does not hold them
+        #1 rails("fall with spacer", 1'b1, 1'b0);
         vpc_b = 1'b1;
         #1 rails("VPC_B clears", 1'b0, 1'b0);
         $display("rows %0d failed %0d", rows, failed);

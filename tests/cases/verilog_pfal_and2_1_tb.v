@@ -110,11 +110,28 @@ module verilog_pfal_and2_1_tb;
                   value_a & value_b, !(value_a & value_b));
             power_clock(1'b0, 1'b0);
             rails($sformatf("fall with spacers after A %0d B %0d", value_a, value_b),
-                  1'bx, 1'bx);
+                  1'b0, 1'b0);
             power_clock(1'b0, 1'b1);
             rails($sformatf("VPC_B clears after A %0d B %0d", value_a, value_b),
                   1'b0, 1'b0);
         end
+
+        // RESIDUE UNTIL VPC_B RISES
+        clear_with(ONE, ONE);
+        power_clock(1'b1, 1'b0);
+        pairs(SPACER, SPACER);
+        power_clock(1'b0, 1'b0);
+        pairs(ZERO, ONE);
+        rails("codewords while the residue waits", 1'b0, 1'b0);
+        power_clock(1'b1, 1'b0);
+        rails("rise before VPC_B clears the residue", 1'bx, 1'bx);
+        power_clock(1'b0, 1'b0);
+        rails("fall after the residue rise", 1'bx, 1'bx);
+        power_clock(1'b0, 1'b1);
+        rails("VPC_B clears the residue", 1'b0, 1'b0);
+        power_clock(1'b0, 1'b0);
+        power_clock(1'b1, 1'b0);
+        rails("rise after VPC_B cleared the residue", 1'b0 & 1'b1, !(1'b0 & 1'b1));
 
         // SPACER ON ONE PAIR
         clear_with(ONE, ONE);
@@ -128,7 +145,7 @@ module verilog_pfal_and2_1_tb;
         power_clock(1'b1, 1'b0);
         pairs(ONE, SPACER);
         power_clock(1'b0, 1'b0);
-        rails("fall with B at the spacer", 1'bx, 1'bx);
+        rails("fall with B at the spacer", 1'b0, 1'b0);
         clear_with(ONE, SPACER);
         power_clock(1'b1, 1'b0);
         rails("B at the spacer at the rise", 1'bx, 1'bx);
