@@ -377,6 +377,8 @@ The architecture note plans cross-coupled NOR gates. Our first schematic of that
 
 VPC rises only once A is high and VPC_B has fallen, and VPC_B rises only once A is low and VPC has fallen, because each output is fed back into the other path from the output net itself. The output inverter matches the output stage of the kit's buf_2.
 
+The gap and lag rows of the specification apply to one level of the release-1 adder, which is an XOR2 and an AND2 with 2 fF on each rail, the completion OR and the level's routing. The drawn driver fails the lag at ss under that level with its routing, and under any wider level, so a wider level needs a stronger driver.
+
 Balance
 -------
 
