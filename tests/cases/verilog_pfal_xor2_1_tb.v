@@ -131,7 +131,7 @@ module verilog_pfal_xor2_1_tb;
         rails("VPC_B clears the residue", 1'b0, 1'b0);
         power_clock(1'b0, 1'b0);
         power_clock(1'b1, 1'b0);
-        rails("rise after VPC_B cleared the residue", 1'b0 ^ 1'b1, !(1'b0 ^ 1'b1));
+        rails("rise after VPC_B cleared the residue", 1'b1, 1'b0);
 
         // SPACER ON ONE PAIR
         clear_with(ONE, ZERO);
