@@ -67,7 +67,8 @@ module rspal_half_adder #(parameter real LAG = 0.070);
     localparam real PATIENCE = 20.0;
     localparam integer TOKENS = 17;
 
-    // Every ordered pair of the four vectors (a, b) = value[1], value[0]
+    // Every ordered pair of the four vectors (a, b) = value[1], value[0], in the
+    // order of rspal::pair_tour in benches/rspal_sequence.tcl
     reg [1:0] tokens [0:TOKENS - 1];
     initial begin
         tokens[0] = 2'd0;  tokens[1] = 2'd0;  tokens[2] = 2'd1;  tokens[3] = 2'd0;
